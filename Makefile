@@ -1,0 +1,29 @@
+# Reclatch build and test
+
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+
+.PHONY: all test pytest signoff tx sweep start quiet pd clean
+
+all: cosim
+
+include mk/logic.mk
+
+# pytest, the logic self-check, then every sign-off configuration
+test: all pytest logic-selfcheck signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR' && status=1; \
+	done; exit $$status
+
+# one bench at the typical corner, while designing
+tx sweep start quiet pd: all
+	signoff sim signoff/reclatch.toml $@ --corner tt
+
+clean: clean-cosim
+	rm -rf build

@@ -1,0 +1,21 @@
+* Reclatch top level: core, detectors, bias, spirals and balun-match
+
+.subckt reclatch VDD VSS RF_P RF_N OUT IREF CAL_CLK EN DET_P DET_N
++ CODE_P0 CODE_P1 CODE_P2 CODE_P3 CODE_N0 CODE_N1 CODE_N2 CODE_N3
+xcore VDD VSS RF_P RF_N vb_drv vg_sw drv_p drv_n gate_p gate_n drain_p drain_n
++ edge_p edge_n CODE_P0 CODE_P1 CODE_P2 CODE_P3 CODE_N0 CODE_N1 CODE_N2 CODE_N3 pa_core
+xbias VDD VSS EN IREF vb_drv vg_sw pa_bias
+
+* detectors
+xsample_p VDD VSS EN drain_p edge_p hold_p ref_p zvs_sampler
+xsample_n VDD VSS EN drain_n edge_n hold_n ref_n zvs_sampler
+xcompare_p VDD VSS EN CAL_CLK hold_p ref_p DET_P strongarm
+xcompare_n VDD VSS EN CAL_CLK hold_n ref_n DET_N strongarm
+
+* lumped spirals and balun-match
+xfeed_p VDD drain_p spiral
+xfeed_n VDD drain_n spiral
+xload_p VDD drv_p spiral
+xload_n VDD drv_n spiral
+xmatch drain_p drain_n OUT VSS balun_match
+.ends reclatch

@@ -1,0 +1,56 @@
+# Calibration logic: Verilator shared library for ngspice d_cosim, Icarus
+# self-check and the cosim smoke deck.
+# Included from the top Makefile (which runs in the project root), or
+# standalone:  make -f mk/logic.mk cosim | logic-selfcheck | cosim-smoke | clean-cosim
+# All paths are relative to the project root; products go to build/cosim/.
+
+COSIM_DIR  := build/cosim
+COSIM_SO   := $(COSIM_DIR)/zvs_search_cosim.so
+COSIM_WORK := $(COSIM_DIR)/vlnggen
+LOGIC_RTL  := rtl/zvs_search.sv
+COSIM_TOP  := cosim/zvs_search_cosim.sv
+LOGIC_TB   := rtl/tb_zvs_search.sv
+LOGIC_VVP  := $(COSIM_DIR)/tb_zvs_search.vvp
+
+# vlnggen runs Verilator, then g++ on the Verilator make files (-Os, -fpic,
+# no -march). The build runs with a clean environment for the compiler
+# (no CXXFLAGS/CPPFLAGS/LDFLAGS/OBJCACHE, no inherited MAKEFLAGS that could
+# carry command-line overrides), from an emptied work folder, on 2 jobs.
+# Sources are given by relative paths from build/cosim/vlnggen so that the
+# project location does not end up in the library.
+# vlnggen names its output after the first *.v argument; with .sv sources
+# only it writes a file called ".so", which is renamed here.
+COSIM_ENV := env -u MAKEFLAGS -u MFLAGS -u MAKEOVERRIDES -u MAKELEVEL \
+             -u CXXFLAGS -u CPPFLAGS -u CFLAGS -u LDFLAGS -u OBJCACHE
+VLNGGEN_ARGS := --top-module zvs_search_cosim -j 2 --x-assign 0 --x-initial 0
+
+.PHONY: cosim clean-cosim logic-selfcheck cosim-smoke
+
+cosim: $(COSIM_SO)
+
+$(COSIM_SO): $(LOGIC_RTL) $(COSIM_TOP) mk/logic.mk
+	rm -rf $(COSIM_WORK)
+	mkdir -p $(COSIM_WORK)
+	cd $(COSIM_WORK) && $(COSIM_ENV) ngspice -b vlnggen -- $(VLNGGEN_ARGS) \
+	    ../../../$(LOGIC_RTL) ../../../$(COSIM_TOP) > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -f $(COSIM_WORK)/.so || { cat $(COSIM_WORK)/vlnggen.log; \
+	    echo "vlnggen produced no library"; exit 1; }
+	mv $(COSIM_WORK)/.so $@
+
+logic-selfcheck: $(LOGIC_RTL) $(LOGIC_TB)
+	mkdir -p $(COSIM_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_VVP) $(LOGIC_RTL) $(LOGIC_TB)
+	vvp -n $(LOGIC_VVP) | tee $(COSIM_DIR)/tb_zvs_search.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(COSIM_DIR)/tb_zvs_search.log
+
+# Smoke deck, run in its own folder with ROOT = project root.
+cosim-smoke: $(COSIM_SO)
+	mkdir -p $(COSIM_DIR)/smoke
+	cd $(COSIM_DIR)/smoke && ROOT=$(abspath .) ngspice -b $(abspath cosim/smoke.sp) \
+	    > smoke.log 2>&1 || { cat smoke.log; exit 1; }
+	@grep -E '^smoke:|rror' $(COSIM_DIR)/smoke/smoke.log
+	@grep -q '^smoke: PASS' $(COSIM_DIR)/smoke/smoke.log
+
+clean-cosim:
+	rm -rf $(COSIM_DIR)

@@ -1,0 +1,465 @@
+"""Figures of the Reclatch transistor benches, computed from their saved traces."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CARRIER_HZ = 2.44e9
+PERIOD_S = 1.0 / CARRIER_HZ
+LOAD_OHM = 50.0
+DRIVE_W = 1e-3
+WINDOW_PERIODS = 16
+CODES = range(16)
+FLOOR_DB = -300.0
+
+
+class MeasurementError(Exception):
+    """A bench whose figures cannot be computed."""
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasurementError(message)
+
+
+# Trace files
+
+class Traces:
+    """Columns of one bench's trace file, checked for finite values as they are used."""
+
+    def __init__(self, columns, source="traces"):
+        self.columns = {name: np.asarray(values, dtype=float) for name, values in columns.items()}
+        self.source = str(source)
+        self._checked = set()
+        time = self["time"]
+        if time.size < 2:
+            raise MeasurementError(f"{self.source}: fewer than two rows")
+        if np.any(np.diff(time) < 0):
+            row = int(np.argmax(np.diff(time) < 0)) + 1
+            raise MeasurementError(f"{self.source}: time goes backwards at data row {row + 1}")
+        if time[-1] <= time[0]:
+            raise MeasurementError(f"{self.source}: time does not advance")
+
+    def __getitem__(self, name):
+        if name not in self.columns:
+            names = " ".join(self.columns)
+            raise MeasurementError(f"{self.source}: no column {name} (columns: {names})")
+        values = self.columns[name]
+        if name not in self._checked:
+            bad = ~np.isfinite(values)
+            if bad.any():
+                row = int(np.argmax(bad)) + 1
+                raise MeasurementError(f"{self.source}: {name} is {values[row - 1]} at data row {row}")
+            self._checked.add(name)
+        return values
+
+
+def read_traces(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    numbered = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not numbered:
+        raise MeasurementError(f"{path}: empty file")
+    header = numbered[0][1].split()
+    if header[0] != "time":
+        raise MeasurementError(f"{path}: header starts with {header[0]!r}, not time (set wr_vecnames)")
+    duplicates = sorted({name for name in header if header.count(name) > 1})
+    if duplicates:
+        raise MeasurementError(f"{path}: repeated column {duplicates[0]} (set wr_singlescale)")
+    rows = numbered[1:]
+    if not rows:
+        raise MeasurementError(f"{path}: header only, no data rows")
+
+    data = _parse_rows(path, rows, len(header))
+    return Traces(dict(zip(header, data.T)), source=path.name)
+
+
+def _parse_rows(path, rows, width):
+    try:
+        data = np.loadtxt([line for _, line in rows], dtype=float, comments=None, ndmin=2)
+        if data.shape[1] == width:
+            return data
+    except ValueError:
+        pass
+
+    # Find the first bad line, so that the message can name it.
+    for number, line in rows:
+        fields = line.split()
+        if len(fields) != width:
+            raise MeasurementError(f"{path}: line {number} has {len(fields)} fields, the header {width}")
+        for field in fields:
+            try:
+                float(field)
+            except ValueError:
+                raise MeasurementError(f"{path}: line {number}: {field!r} is not a number") from None
+    raise MeasurementError(f"{path}: data rows cannot be parsed")
+
+
+# Signal helpers
+
+def last_window(time, duration):
+    """Start and stop of the last `duration` seconds of the run."""
+    stop = time[-1]
+    start = stop - duration
+    if start < time[0] - 1e-9 * duration:
+        raise MeasurementError(
+            f"run of {(stop - time[0]) * 1e9:.4g} ns is shorter than the {duration * 1e9:.4g} ns window")
+    return max(start, time[0]), stop
+
+
+def clip(time, values, start, stop):
+    """Samples between start and stop, with both ends interpolated in."""
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate((ends[:1], values[inside], ends[1:])))
+
+
+def time_mean(time, values, start, stop):
+    t, x = clip(time, values, start, stop)
+    return np.trapezoid(x, t) / (stop - start)
+
+
+def ac_power(time, values, start, stop):
+    """Time-weighted mean square of values less their mean."""
+    t, x = clip(time, values, start, stop)
+    mean = np.trapezoid(x, t) / (stop - start)
+    return np.trapezoid((x - mean) ** 2, t) / (stop - start)
+
+
+def fourier(time, values, start, stop, frequency):
+    """Complex Fourier coefficient at frequency over [start, stop], as a peak amplitude.
+
+    The linear interpolant of the samples is integrated exactly, segment by
+    segment, so coarse adaptive steps cost no accuracy beyond the interpolation.
+    """
+    t, x = clip(time, values, start, stop)
+    step = np.diff(t)
+    keep = step > 0
+    step = step[keep]
+    left, right = x[:-1][keep], x[1:][keep]
+    s = -2j * math.pi * frequency
+    phase_left = np.exp(s * t[:-1][keep])
+    phase_right = np.exp(s * t[1:][keep])
+    integral = ((right * phase_right - left * phase_left) / s
+                - (right - left) * (phase_right - phase_left) / (step * s * s))
+    return 2.0 * integral.sum() / (stop - start)
+
+
+def rising_crossings(time, values, level):
+    """Instants where values rise through level (a number or a trace), interpolated."""
+    difference = values - level
+    index = np.nonzero((difference[:-1] < 0) & (difference[1:] >= 0))[0]
+    below, above = difference[index], difference[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * (-below) / (above - below)
+
+
+def first_rise(time, values, level, name):
+    instants = rising_crossings(time, values, level)
+    if instants.size == 0:
+        raise MeasurementError(f"{name} never rises through {level:.4g} V")
+    return instants[0]
+
+
+def turn_ons(traces, side):
+    """Turn-on instants of one side and the drain voltage at each."""
+    time = traces["time"]
+    instants = rising_crossings(time, traces[f"gate_{side}"], traces["vg_sw"])
+    return instants, np.interp(instants, time, traces[f"drain_{side}"])
+
+
+def decibels(ratio, notes, name):
+    """10 log10 of a power ratio, with an exact zero floored and noted."""
+    if ratio > 0:
+        return 10.0 * math.log10(ratio)
+    if ratio == 0:
+        notes.append(f"{name} has no power at all and is floored at {FLOOR_DB:g} dB")
+        return FLOOR_DB
+    raise MeasurementError(f"{name}: negative power ratio {ratio:g}")
+
+
+def dbm(power_w, notes, name):
+    return decibels(power_w / 1e-3, notes, name)
+
+
+# Benches
+
+def measure_tx(traces, vdd):
+    notes = []
+    time = traces["time"]
+    out = traces["out"]
+    start, stop = last_window(time, WINDOW_PERIODS * PERIOD_S)
+    figures = {}
+
+    # Power and efficiency
+    first = abs(fourier(time, out, start, stop, CARRIER_HZ))
+    second = abs(fourier(time, out, start, stop, 2 * CARRIER_HZ))
+    if first == 0:
+        raise MeasurementError("out has no carrier in the window")
+    pout = first ** 2 / (2 * LOAD_OHM)
+    pdc = vdd * time_mean(time, traces["idd"], start, stop)
+    if pdc <= 0:
+        raise MeasurementError(f"supply power {pdc * 1e3:.4g} mW is not positive (idd is drawn current)")
+    figures["pout_dbm"] = dbm(pout, notes, "pout_dbm")
+    figures["h2_dbc"] = decibels((second / first) ** 2, notes, "h2_dbc")
+    figures["pdc_mw"] = pdc * 1e3
+    figures["pae_pct"] = 100 * (pout - DRIVE_W) / pdc
+
+    # Drain voltage at turn-on
+    von = {}
+    for side in "pn":
+        instants, values = turn_ons(traces, side)
+        inside = (instants >= start) & (instants <= stop)
+        if not inside.any():
+            raise MeasurementError(f"gate_{side} never rises through vg_sw in the window")
+        von[side] = values[inside].mean()
+    figures["von_pct"] = 100 * max(abs(von["p"]), abs(von["n"])) / vdd
+    figures["von_p_pct"] = 100 * von["p"] / vdd
+    figures["von_n_pct"] = 100 * von["n"] / vdd
+
+    # Peaks
+    figures["vpeak_v"] = max(clip(time, traces[f"drain_{side}"], start, stop)[1].max() for side in "pn")
+    figures["gate_peak_v"] = min(clip(time, traces[f"gate_{side}"], start, stop)[1].max() for side in "pn")
+
+    # Bank codes and search
+    codes = {}
+    for side in "pn":
+        codes[side] = sum(int(traces[f"code_{side}{bit}"][-1] > vdd / 2) << bit for bit in range(4))
+    figures["code_p"] = codes["p"]
+    figures["code_n"] = codes["n"]
+    enable = first_rise(time, traces["en"], vdd / 2, "en")
+    done = rising_crossings(time, traces["done"], vdd / 2)
+    done = done[done > enable]
+    if done.size:
+        figures["done_ns"] = (done[0] - enable) * 1e9
+    else:
+        notes.append("done never rose after en, so done_ns is not printed")
+    works = done.size and all(1 <= code <= 14 for code in codes.values()) and figures["pout_dbm"] >= 10
+    figures["works"] = int(works)
+    return figures, notes
+
+
+def _held_intervals(time, code):
+    """Longest interval over which each code is held, from the first to the last held sample."""
+    nearest = np.rint(code)
+    held = np.abs(code - nearest) < 0.25
+    if np.any(held & ((nearest < CODES.start) | (nearest >= CODES.stop))):
+        raise MeasurementError("code leaves the range 0..15")
+
+    # Runs of equal held code, ramps between them excluded
+    label = np.where(held, nearest, -1)
+    edges = np.nonzero(np.diff(label) != 0)[0] + 1
+    starts = np.concatenate(([0], edges))
+    stops = np.concatenate((edges, [label.size])) - 1
+    intervals = {}
+    for first, last in zip(starts, stops):
+        value = int(label[first])
+        if value < 0:
+            continue
+        interval = (time[first], time[last])
+        if value not in intervals or interval[1] - interval[0] > intervals[value][1] - intervals[value][0]:
+            intervals[value] = interval
+    missing = [code for code in CODES if code not in intervals]
+    if missing:
+        raise MeasurementError(f"code never holds {', '.join(map(str, missing))}")
+    return intervals
+
+
+def measure_sweep(traces, vdd):
+    notes = []
+    time = traces["time"]
+    intervals = _held_intervals(time, traces["code"])
+
+    # Turn-ons in the second half of each held code
+    von = {side: np.zeros(len(CODES)) for side in "pn"}
+    sample = {side: np.zeros(len(CODES)) for side in "pn"}
+    for side in "pn":
+        instants, values = turn_ons(traces, side)
+        readings = np.interp(instants + PERIOD_S / 2, time, traces[f"sample_{side}"])
+        for code in CODES:
+            begin, end = intervals[code]
+            middle = (begin + end) / 2
+
+            # The last turn-on of the run can fall within half a period of the end,
+            # where the detector is never read: we leave it out.
+            chosen = (instants >= middle) & (instants <= end) & (instants + PERIOD_S / 2 <= time[-1])
+            if not chosen.any():
+                raise MeasurementError(f"gate_{side} never rises through vg_sw in the second half of code {code}")
+            von[side][code] = values[chosen].mean()
+            sample[side][code] = readings[chosen].mean()
+
+    # Steps and reversals
+    step = {side: np.diff(von[side]) for side in "pn"}
+    figures = {"von_step_pct": 100 * max(np.abs(step[side]).max() for side in "pn") / vdd}
+    reversals = 0
+    for side in "pn":
+        trend = np.sign(von[side][-1] - von[side][0])
+
+        # With no trend at all every large step counts, since the curve turns back somewhere.
+        against = np.sign(step[side]) != trend if trend != 0 else np.ones(step[side].size, dtype=bool)
+        reversals += int(np.count_nonzero(against & (np.abs(step[side]) > 0.01 * vdd)))
+    figures["von_reversals"] = reversals
+
+    # Detector error
+    figures["sample_error_pct"] = 100 * max(np.abs(sample[side] - von[side]).max() for side in "pn") / vdd
+
+    # Bracketing of zero
+    for code in (CODES[0], CODES[-1]):
+        nearer = min((von[side][code] for side in "pn"), key=abs)
+        figures[f"von_code{code}_pct"] = 100 * nearer / vdd
+    bracket = all(von[side][0] * von[side][-1] < 0 for side in "pn")
+    figures["von_bracket"] = int(bracket)
+    return figures, notes
+
+
+def measure_start(traces, vdd):
+    notes = []
+    time = traces["time"]
+    out = traces["out"]
+    enable = first_rise(time, traces["en"], vdd / 2, "en")
+
+    # Envelope, one value per carrier period
+    count = int((time[-1] - enable) / PERIOD_S + 1e-9)
+    if count < 5:
+        raise MeasurementError(f"only {count} carrier periods after en, 5 are needed")
+    edges = enable + PERIOD_S * np.arange(count + 1)
+    envelope = np.array([abs(fourier(time, out, begin, end, CARRIER_HZ))
+                         for begin, end in zip(edges[:-1], edges[1:])])
+    final = envelope[-5:].mean()
+    if final == 0:
+        raise MeasurementError("out has no carrier at the end of the run")
+
+    # Last period outside 1 dB
+    outside = (envelope > final * 10 ** (1 / 20)) | (envelope < final * 10 ** (-1 / 20))
+    if outside[-1]:
+        notes.append("the envelope is still outside 1 dB of final at the end of the run")
+        settle = time[-1] - enable
+    elif outside.any():
+        settle = edges[np.nonzero(outside)[0][-1] + 1] - enable
+    else:
+        settle = 0.0
+    return {"settle_ns": settle * 1e9}, notes
+
+
+def measure_quiet(traces, kick_ns=20.0):
+    notes = []
+    time = traces["time"]
+    out = traces["out"]
+    diff = traces["diff"]
+    figures = {}
+
+    # Output power at every frequency
+    start, stop = last_window(time, 10e-9)
+    figures["pout_dbm"] = dbm(ac_power(time, out, start, stop) / LOAD_OHM, notes, "pout_dbm")
+
+    # Ring decay after the kick
+    if not math.isfinite(kick_ns):
+        raise MeasurementError(f"kick time {kick_ns} is not a number")
+    kick = kick_ns * 1e-9
+    early = (kick + 0.2e-9, kick + 2.2e-9)
+    late = (time[-1] - 5e-9, time[-1])
+    if early[0] < time[0]:
+        raise MeasurementError(f"kick at {kick_ns:g} ns is before the run starts")
+    if late[0] < early[1]:
+        raise MeasurementError(
+            f"run ends at {time[-1] * 1e9:.4g} ns, and needs {(early[1] + 5e-9) * 1e9:.4g} ns "
+            f"for the windows after the kick at {kick_ns:g} ns")
+    ring = ac_power(time, diff, *early)
+    if ring == 0:
+        raise MeasurementError(f"diff does not move after the kick at {kick_ns:g} ns")
+    figures["decay_db"] = decibels(ac_power(time, diff, *late) / ring, notes, "decay_db")
+    return figures, notes
+
+
+def measure_pd(traces):
+    time = traces["time"]
+    start, stop = last_window(time, 20e-9)
+    return {"idd_ua": time_mean(time, traces["idd"], start, stop) * 1e6}, []
+
+
+# Command line
+
+BENCHES = ("tx", "sweep", "start", "quiet", "pd")
+
+
+def format_value(value):
+    if isinstance(value, (bool, int, np.integer)):
+        return str(int(value))
+    return f"{float(value) + 0.0:.7g}"
+
+
+def _supply(argument):
+    text = argument if argument is not None else os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasurementError("no supply voltage: give --vdd or set SIGNOFF_VDD")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasurementError(f"supply voltage {text!r} is not a number") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise MeasurementError(f"supply voltage {text!r} is not positive")
+    return vdd
+
+
+def measure(bench, directory, vdd=None, kick_ns=20.0):
+    """Read BENCH.txt from directory and return the bench's figures and notes."""
+    if bench in ("tx", "sweep", "start"):
+        vdd = _supply(vdd)
+    traces = read_traces(Path(directory) / f"{bench}.txt")
+    if bench == "tx":
+        return measure_tx(traces, vdd)
+    if bench == "sweep":
+        return measure_sweep(traces, vdd)
+    if bench == "start":
+        return measure_start(traces, vdd)
+    if bench == "quiet":
+        return measure_quiet(traces, kick_ns)
+    if bench == "pd":
+        return measure_pd(traces)
+    raise MeasurementError(f"unknown bench {bench}")
+
+
+def main(argv=None):
+    parser = _Parser(prog="python3 -m reclatch.post", description="Print the figures of one Reclatch bench.")
+    parser.add_argument("bench", help=" ".join(BENCHES))
+    parser.add_argument("--dir", help="folder of BENCH.txt (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", help="supply voltage in volts (default: $SIGNOFF_VDD)")
+    parser.add_argument("--kick-ns", type=float, default=20.0, help="time of the kick in the quiet bench")
+    bench = None
+    try:
+        args = parser.parse_args(argv)
+        bench = args.bench
+        if args.bench not in BENCHES:
+            raise MeasurementError(f"unknown bench {args.bench!r} (one of {' '.join(BENCHES)})")
+        directory = args.dir if args.dir is not None else os.environ.get("SIGNOFF_DIR")
+        if not directory:
+            raise MeasurementError("no trace folder: give --dir or set SIGNOFF_DIR")
+        figures, notes = measure(args.bench, directory, args.vdd, args.kick_ns)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is {value}")
+    except MeasurementError as error:
+        where = f"reclatch.post {bench}" if bench else "reclatch.post"
+        print(f"{where}: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in figures.items():
+        print(f"{name} = {format_value(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

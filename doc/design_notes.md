@@ -1,0 +1,43 @@
+# Design notes
+
+Each entry is a failure met while building the first cut at the typical corner, with what caused it and what was changed. Figures come from schematic runs with junction areas and estimated wire loads.
+
+## Switch replica could not drive VG_SW through a follower at 1.62 V
+
+The plan buffers the diode-connected replica with an NMOS source follower, matched by a level-shift diode stacked on the replica. The stack needs the replica's gate voltage plus one more gate-source drop (about 1.76 V), which a 1.62 V supply can't hold, and the PMOS source fed the stack only 10 uA. The replica is now fed with 2 mA from the PMOS mirror and is its own low-impedance output, with 2 pF of MIM on VG_SW. On wake the 2 mA charges both couplers. VG_SW is 1.36 V at tt, 1.38 V at ss_cold and 1.29 V at ff_cold (bias cell alone).
+
+## Intermediate mirror branch drew 0.5 mA in power-down
+
+The first bias cell switched the PMOS mirror off by pulling its gate to VDD, while the NMOS branch under it kept sinking its 500 uA through that pull-up. An NMOS switch on EN now opens the branch itself. The bias cell alone draws under 0.1 nA with EN low at tt.
+
+## Gate drive is near-sinusoidal and short of its budget
+
+The 50 ohm across each driver spiral sets a tank of about 42 ohm, so the driver needs about 38 mA of fundamental current for a 1.6 V swing. Its drain can't swing below about 0.35 V, and the coupler and the switch gate form a divider of about 0.6 to 0.8. With the 1 mm switch the gate swings from 0.83 V to 1.98 V at tt, against a budget of 1.2 V above VG_SW. The switch then never turns fully off, so it acts partly as a linear stage, and the drain can't reach zero at turn-on. This is the cause of the misses in pout, pae and von. It is open. The fix to try next is a driver whose output stage switches from rail to rail, or a gate tank with a higher impedance than 50 ohm allows.
+
+## VG_SW above threshold
+
+With VG_SW at the switch's threshold the sinusoidal gate conducts for well under half a period and the output stage runs as class C (13 dBm, about 30% drain efficiency in a block run). VG_SW is set about 0.5 V above threshold instead. Note that turn-on is still measured where the gate rises through VG_SW, so the switch is already conducting a little before the instant that von is read.
+
+## Balun-match loaded drain P with 0.65 pF
+
+The lattice's capacitor from IN_P to ground sits straight on drain P at the harmonics. With the first 62 ohm lattice and ideal square gate drive, side P's turn-on voltage went from 0.01 V to 2.3 V. Leaving that arm out gave good ZVS on side P but left side N between 1.4 and 2.2 V at every code, so that no single threshold could serve both sides. The full lattice at 160 ohm an arm is now used. Both sides then run from about 0.65 V at code 0 to 1.2 to 1.35 V at code 15, monotonic, with steps of about 3% of the supply. The price is output power, because each drain now sees about 250 ohm.
+
+## Detector threshold at half the supply
+
+The turn-on voltage never falls below about 36% of the supply at any code (sweep at tt), so a threshold half a step above zero would clear every bit and end at code 0. The reference is set to one eighth of the supply at the tap, that is half the supply at the drain, so that the search lands inside the bank's range. This makes the loop work but leaves row von missed. It goes back down once the gate drive is fixed.
+
+## Sampler edge arrived 70 ps after turn-on
+
+An edge copy squared by three inverters from the same-side driver input rose 70 to 80 ps after the gate crossed VG_SW, when the switch had already pulled the drain down. The chain now starts from the opposite input, half a period earlier, and four more inverters delay it onto the turn-on at tt. It does not track the driver over corners.
+
+## Sampler's first stage did not track
+
+A 4 um thick-oxide switch into 60 fF, gated by a NOR that reached only 1.2 V, held its first stage near 0.3 V whatever the tap did. The first switch is now 12 um into 30 fF and both phase gates are upsized to reach the rail.
+
+## Second hold crept for 100 ns
+
+The second stage (2 um switch into 300 fF, gated at 1.3 V) moved by under 1% a carrier period, so the held value was still rising when the search read it and every bit was kept (code 15). The second switch is 4 um, its NOR reaches the rail, and the hold is 150 fF.
+
+## Comparator offset and kickback
+
+The first comparator is a double-tail design with a PMOS input pair. Over 12 mismatch seeds at tt its offset sigma is 14.8 mV against a budget of 2.5 mV, because the latch fires while the input stage has a gain of only about 2. Its kickback is several hundred millivolts on a 30 fF hold, because the 16 um2 input pair has about 90 fF of gate. The hold and the reference now both carry 150 fF so that most of the kick is common. The offset is open.
