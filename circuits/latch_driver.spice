@@ -2,7 +2,7 @@
 
 * Device junctions use ad = as = 0.29 um x W and pd = ps = 2 W, the contacted
 * diffusion of one finger edge. Wire loads are estimates until the core is drawn.
-.subckt latch_driver VDD VSS RF_P RF_N VB_DRV DRV_P DRV_N EDGE_P EDGE_N
+.subckt latch_driver VDD VSS EN RF_P RF_N VB_DRV DRV_P DRV_N EDGE_P EDGE_N
 
 * input coupling, 2 pF against the 0.6 pF gate, 50 ohm source
 xcin_p1 RF_P gin_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -19,8 +19,16 @@ xm_in_p cas_n gin_p VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=174 a
 xm_in_n cas_p gin_n VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=174 as=174 pd=1200 ps=1200
 
 * thick-oxide cascodes, the outputs swing to 3.2 V
-xm_cas_p DRV_N VDD cas_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=174 as=174 pd=1200 ps=1200
-xm_cas_n DRV_P VDD cas_p VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=174 as=174 pd=1200 ps=1200
+* Their gate follows EN, so that in power-down the 1.2 mm of thin-oxide input
+* pair sits under an off cascode and its leakage at 85 C falls away.
+xm_cas_p DRV_N cas_gate cas_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=174 as=174 pd=1200 ps=1200
+xm_cas_n DRV_P cas_gate cas_p VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=174 as=174 pd=1200 ps=1200
+xm_en_n en_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2 ps=2
+xm_en_p en_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4 ps=4
+xm_cg_n cas_gate en_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8 ps=8
+xm_cg_p cas_gate en_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40 ps=40
+xc_cg1 cas_gate VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc_cg2 cas_gate VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * cross-coupled latch on AC-coupled gates
 * The latch gates take their DC level from VB_DRV, so the quiescent loop gain

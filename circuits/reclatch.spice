@@ -2,7 +2,7 @@
 
 .subckt reclatch VDD VSS RF_P RF_N OUT IREF CAL_CLK EN DET_P DET_N
 + CODE_P0 CODE_P1 CODE_P2 CODE_P3 CODE_N0 CODE_N1 CODE_N2 CODE_N3
-xcore VDD VSS RF_P RF_N vb_drv vg_sw drv_p drv_n gate_p gate_n drain_p drain_n
+xcore VDD VSS EN RF_P RF_N vb_drv vg_sw drv_p drv_n gate_p gate_n drain_p drain_n
 + edge_p edge_n CODE_P0 CODE_P1 CODE_P2 CODE_P3 CODE_N0 CODE_N1 CODE_N2 CODE_N3 pa_core
 xbias VDD VSS EN IREF vb_drv vg_sw pa_bias
 

@@ -7,10 +7,11 @@
 xcap DRAIN x sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xsw x gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40 ps=40
 xrbias gate_b x VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
-xinv1_n gate_b CODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2 ps=2
-xinv1_p gate_b CODE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4 ps=4
-xinv2_n gate gate_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4 ps=4
-xinv2_p gate gate_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8 ps=8
+* long-channel inverters, because thirty of them leak through power-down
+xinv1_n gate_b CODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2 ps=2
+xinv1_p gate_b CODE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4 ps=4
+xinv2_n gate gate_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4 ps=4
+xinv2_p gate gate_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8 ps=8
 cw_x x VSS 2f
 .ends shunt_unit
 

@@ -1,21 +1,11 @@
 Reclatch zvs_search d_cosim smoke test
-* Build first:  make -f mk/logic.mk cosim
-* Run:          ngspice -b cosim/smoke.sp                 (from the project root)
-*               ROOT=/path/to/root ngspice -b smoke.sp    (from any folder)
-*               ngspice -D root=/path/to/root -b smoke.sp (overrides ROOT)
-*
-* In let, use gt/lt/eq: '>' and '<' are output redirections there.
-* ngspice does not expand variables in netlist lines (simulation="$ROOT/..."
-* is taken literally), so the circuit is built in .control with circbyline,
-* where $root is substituted. root is the ngspice variable root if set
-* (-D root=...), else the environment variable ROOT, else "." (cwd).
-*
-* Expected: targets p = 0101 (det_p high at read edges 6 and 10),
-* n = 1010 (det_n high at read edges 8 and 12, plus a pulse at edge 5 that
-* must be ignored). CAL_CLK edges (50 % points) at 1.05 ns + k * 6.557 ns,
-* en rises at 3 ns, so edge 1 = 7.6 ns and edge 12 = 79.7 ns; done then
-* follows after the d_cosim delay (200 ps) and the dac_bridge edge.
-* en falls at 105 ns: codes back to 1000/1000 and done low.
+* Run from the project root after make cosim.
+
+* ngspice takes simulation="$ROOT/..." literally in a netlist line, so the
+* circuit is built with circbyline in .control, where $root is substituted.
+* In let, > and < are output redirections, so the deck uses gt, lt and eq.
+* The checks expect code_p 0101 and code_n 1010, with a det_n pulse on a
+* cycle that is not read.
 
 .control
 set num_threads=1

@@ -95,3 +95,9 @@ that now covers it. A second reading of the plan added R1 and R2.
        in reset. The start bench runs through the logic with EN 0.2 ns after
        a CAL_CLK rise.
      - row settle
+
+Changes made while building the first cut move away from the reviewed plan in
+several places: the 1 mm switch, VG_SW above threshold, the replica without a
+follower, the driver without an EN footer, the 160 ohm lattice and the
+detector threshold at half the supply. They are described in the design notes
+and have not had a review of their own yet.

@@ -30,18 +30,18 @@ Figures from the schematic (junction areas and estimated wire loads) at the typi
 | pout_typ | at least 17 dBm | 12.4 dBm | tx | no |
 | pae | at least 20% | 8.6% | tx | no |
 | supply_power_typ | at most 350 mW | 192 mW | tx | yes |
-| von | at most 15% | 56% | tx | no |
+| von | at most 15% | 57% | tx | no |
 | h2 (stretch) | at most -30 dBc | -14.6 dBc | tx | no |
-| von_step | at most 10% | SWEEP_STEP | sweep | SWEEP_STEP_MET |
-| von_monotonic | 0 | SWEEP_REV | sweep | SWEEP_REV_MET |
+| von_step | at most 10% | 2.75% | sweep | yes |
+| von_monotonic | 0 | 0 | sweep | yes |
 | settle | at most 30 ns | 16.4 ns | start | yes |
 | off_output | at most -40 dBm | -111 dBm | quiet | yes |
 | driver_stability | at most -20 dB | -119 dB | quiet | yes |
-| powerdown_current | at most 5 uA at 85 C | PD_UA | pd | PD_MET |
+| powerdown_current | at most 5 uA at 85 C | 1.41 uA (3.54 uA at ff_cold's process and supply) | pd | yes |
 
-Review figures from the same runs: gate peak 1.97 V against VG_SW of 1.36 V, drain peak 4.41 V, supply 192 mW, sweep sample error SWEEP_ERR% of the supply, turn-on voltage at code 0 SWEEP_C0% and at code 15 SWEEP_C15% (worse side).
+Review figures from the same runs: gate peak 1.97 V against VG_SW of 1.36 V, drain peak 4.41 V, supply 192 mW, sweep sample error 50% of the supply, turn-on voltage at code 0 34% and at code 15 64% of the supply (the side nearer zero), so the range does not bracket zero.
 
-The rows at the other corners, the mismatch row and the model, logic, flow and layout are listed in `signoff/pending`, which CI prints.
+At the other corners the search ends at code 15 on both sides, so the main function is met at tt alone. Those rows, the mismatch row and the model, logic, flow and layout are listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -60,15 +60,15 @@ The machine must have ngspice 45, Verilator, Icarus Verilog, GNU make, `signoff`
 
 ## Benches
 
-| Bench | Deck | What it runs | CPU time at tt |
+| Bench | Deck | What it runs | Run time at tt, one thread |
 |---|---|---|---|
 | tx | `benches/tx.sp` | whole circuit from EN, search through d_cosim, 130 ns | 2 min 39 s |
-| sweep | `benches/sweep.sp` | both codes stepped 0 to 15 from the bench, 5 ns each | SWEEP_CPU |
-| start | `benches/start.sp` | EN just after a CAL_CLK rise, codes preset to 8 through the logic, 40 ns | under 2 min |
-| quiet | `benches/quiet.sp` | carrier for 49 periods, then a differential kick, 60 ns | under 2 min |
-| pd | `benches/pd.sp` | EN low with carrier, clock and reference running, 40 ns | PD_CPU |
+| sweep | `benches/sweep.sp` | both codes stepped 0 to 15 from the bench, 5 ns each | 1 min 58 s |
+| start | `benches/start.sp` | EN just after a CAL_CLK rise, codes preset to 8 through the logic, 40 ns | 62 s |
+| quiet | `benches/quiet.sp` | carrier for 49 periods, then a differential kick, 60 ns | 78 s |
+| pd | `benches/pd.sp` | EN low with carrier, clock and reference running, 40 ns | 23 s |
 
-The figures are computed by `reclatch/post.py` from the traces each deck writes. A tx run takes 2 min 39 s of CPU on this machine, within the 3 minutes of the plan. The CI wall time is recorded in `signoff/pending`'s header once a full run has been made.
+The figures are computed by `reclatch/post.py` from the traces each deck writes. The run times are wall times of the runs that made the results above, on this machine. The start and quiet runs shared it with two others. A tx run is within the 3 minutes of the plan.
 
 ## Layout of the project
 

@@ -41,3 +41,7 @@ The second stage (2 um switch into 300 fF, gated at 1.3 V) moved by under 1% a c
 ## Comparator offset and kickback
 
 The first comparator is a double-tail design with a PMOS input pair. Over 12 mismatch seeds at tt its offset sigma is 14.8 mV against a budget of 2.5 mV, because the latch fires while the input stage has a gain of only about 2. Its kickback is several hundred millivolts on a 30 fF hold, because the 16 um2 input pair has about 90 fF of gate. The hold and the reference now both carry 150 fF so that most of the kick is common. The offset is open.
+
+## Power-down current at ff and 85 C
+
+The first full run gave 9.1 uA at ff_cold's process and supply at 85 C, against 5 uA. Two groups leaked. The 1.2 mm thin-oxide input pair sat under cascodes whose gates were tied to VDD, and the thirty short-channel inverters of the banks leaked about 70 nA each. The cascode gates now follow EN, and the bank inverters use 0.5 um channels, since they only switch when a code changes. The pd bench now gives 3.5 uA there.
