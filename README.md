@@ -68,7 +68,7 @@ The machine must have ngspice 45, Verilator, Icarus Verilog, GNU make, `signoff`
 | quiet | `benches/quiet.sp` | carrier for 49 periods, then a differential kick, 60 ns | 78 s |
 | pd | `benches/pd.sp` | EN low with carrier, clock and reference running, 40 ns | 23 s |
 
-The figures are computed by `reclatch/post.py` from the traces each deck writes. The run times are wall times of the runs that made the results above, on this machine. The start and quiet runs shared it with two others. A tx run is within the 3 minutes of the plan.
+The figures are computed by `reclatch/post.py` from the traces each deck writes. A whole `.ci/run` on a clean clone, with every bench at the four corners and 8 mismatch samples of tx, took 7 min 3 s of wall time on 8 cores (52 CPU minutes). The run times are wall times of the runs that made the results above, on this machine. The start and quiet runs shared it with two others. A tx run is within the 3 minutes of the plan.
 
 ## Layout of the project
 
