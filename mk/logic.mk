@@ -1,8 +1,4 @@
-# Calibration logic: Verilator shared library for ngspice d_cosim, Icarus
-# self-check and the cosim smoke deck.
-# Included from the top Makefile (which runs in the project root), or
-# standalone:  make -f mk/logic.mk cosim | logic-selfcheck | cosim-smoke | clean-cosim
-# All paths are relative to the project root; products go to build/cosim/.
+# Search logic: d_cosim library, Icarus self-check and smoke deck
 
 COSIM_DIR  := build/cosim
 COSIM_SO   := $(COSIM_DIR)/zvs_search_cosim.so
@@ -12,14 +8,10 @@ COSIM_TOP  := cosim/zvs_search_cosim.sv
 LOGIC_TB   := rtl/tb_zvs_search.sv
 LOGIC_VVP  := $(COSIM_DIR)/tb_zvs_search.vvp
 
-# vlnggen runs Verilator, then g++ on the Verilator make files (-Os, -fpic,
-# no -march). The build runs with a clean environment for the compiler
-# (no CXXFLAGS/CPPFLAGS/LDFLAGS/OBJCACHE, no inherited MAKEFLAGS that could
-# carry command-line overrides), from an emptied work folder, on 2 jobs.
-# Sources are given by relative paths from build/cosim/vlnggen so that the
-# project location does not end up in the library.
-# vlnggen names its output after the first *.v argument; with .sv sources
-# only it writes a file called ".so", which is renamed here.
+# The compiler runs without inherited flags, and the sources are given by
+# relative paths so that the project's location stays out of the library.
+# vlnggen names its output after the first *.v argument, so with .sv sources
+# it writes ".so", which is renamed here. It exits 0 even when it fails.
 COSIM_ENV := env -u MAKEFLAGS -u MFLAGS -u MAKEOVERRIDES -u MAKELEVEL \
              -u CXXFLAGS -u CPPFLAGS -u CFLAGS -u LDFLAGS -u OBJCACHE
 VLNGGEN_ARGS := --top-module zvs_search_cosim -j 2 --x-assign 0 --x-initial 0
@@ -44,7 +36,7 @@ logic-selfcheck: $(LOGIC_RTL) $(LOGIC_TB)
 	vvp -n $(LOGIC_VVP) | tee $(COSIM_DIR)/tb_zvs_search.log
 	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(COSIM_DIR)/tb_zvs_search.log
 
-# Smoke deck, run in its own folder with ROOT = project root.
+# smoke deck, in its own folder
 cosim-smoke: $(COSIM_SO)
 	mkdir -p $(COSIM_DIR)/smoke
 	cd $(COSIM_DIR)/smoke && ROOT=$(abspath .) ngspice -b $(abspath cosim/smoke.sp) \
