@@ -22,7 +22,7 @@ This is a first cut at transistor level. Every block exists and the whole circui
 
 ## Results
 
-Figures from the schematic (junction areas and estimated wire loads) at the typical corner (tt, 1.80 V, 27 C), each from `signoff sim signoff/reclatch.toml BENCH --corner tt` on the committed sources, with the powerdown row at 85 C as the specification sets it. No layout exists yet, so no figure is from an extracted netlist, and the model does not exist yet either.
+Figures from the schematic (junction areas and estimated wire loads) at the typical corner (tt, 1.80 V, 27 C), from the last clean-clone `.ci/run` (`signoff run signoff/reclatch.toml`) on the committed sources, with the powerdown row at 85 C as the specification sets it. No layout exists yet, so no figure is from an extracted netlist, and the model does not exist yet either.
 
 | Row | Limit | Figure | Bench | Met |
 |---|---|---|---|---|
@@ -32,14 +32,14 @@ Figures from the schematic (junction areas and estimated wire loads) at the typi
 | supply_power_typ | at most 350 mW | 192 mW | tx | yes |
 | von | at most 15% | 57% | tx | no |
 | h2 (stretch) | at most -30 dBc | -14.6 dBc | tx | no |
-| von_step | at most 10% | 2.75% | sweep | yes |
+| von_step | at most 10% | 2.76% | sweep | yes |
 | von_monotonic | 0 | 0 | sweep | yes |
-| settle | at most 30 ns | 16.4 ns | start | yes |
+| settle | at most 30 ns | 15.6 ns | start | yes |
 | off_output | at most -40 dBm | -111 dBm | quiet | yes |
 | driver_stability | at most -20 dB | -119 dB | quiet | yes |
-| powerdown_current | at most 5 uA at 85 C | 1.41 uA (3.54 uA at ff_cold's process and supply) | pd | yes |
+| powerdown_current | at most 5 uA at 85 C | 0.36 uA (3.54 uA at ff_cold's process and supply) | pd | yes |
 
-Review figures from the same runs: gate peak 1.97 V against VG_SW of 1.36 V, drain peak 4.41 V, supply 192 mW, sweep sample error 50% of the supply, turn-on voltage at code 0 34% and at code 15 64% of the supply (the side nearer zero), so the range does not bracket zero.
+Review figures from the same runs: gate peak 1.97 V against VG_SW of 1.36 V, drain peak 4.41 V, supply 192 mW, sweep sample error 50% of the supply, turn-on voltage at code 0 34% and at code 15 65% of the supply (the side nearer zero), so the range does not bracket zero.
 
 At the other corners the search ends at code 15 on both sides, so the main function is met at tt alone. Those rows, the mismatch row and the model, logic, flow and layout are listed in `signoff/pending`, which CI prints.
 
@@ -68,7 +68,7 @@ The machine must have ngspice 45, Verilator, Icarus Verilog, GNU make, `signoff`
 | quiet | `benches/quiet.sp` | carrier for 49 periods, then a differential kick, 60 ns | 78 s |
 | pd | `benches/pd.sp` | EN low with carrier, clock and reference running, 40 ns | 23 s |
 
-The figures are computed by `reclatch/post.py` from the traces each deck writes. A whole `.ci/run` on a clean clone, with every bench at the four corners and 8 mismatch samples of tx, took 7 min 3 s of wall time on 8 cores (52 CPU minutes). The run times are wall times of the runs that made the results above, on this machine. The start and quiet runs shared it with two others. A tx run is within the 3 minutes of the plan.
+The figures are computed by `reclatch/post.py` from the traces each deck writes. A whole `.ci/run` on a clean clone, with every bench at the four corners and 8 mismatch samples of tx, took 7 min 17 s of wall time on 8 cores. The run times in the table are wall times of single `signoff sim` runs at tt made while designing, before the last power-down fix. The start and quiet runs shared the machine with two others. A tx run is within the 3 minutes of the plan.
 
 ## Layout of the project
 
