@@ -10,8 +10,9 @@ module tb_zvs_search;
   logic       clk = 1'b0;
   logic       en, det_p, det_n, preset;
   logic [3:0] preset_code_p, preset_code_n;
+  logic       read_strobe = 1'b0;
   wire  [3:0] code_p, code_n;
-  wire        done;
+  wire        done, read_data;
 
   int passed = 0, failed = 0;
   int edge_n;           // clk rises since en rose
@@ -42,6 +43,19 @@ module tb_zvs_search;
     repeat (2) @(posedge clk);
     #(TCK/4) en = 1'b1;
     edge_n = 0;
+  endtask
+
+  // Strobe one edge, then shift out done, code_p and code_n MSB first.
+  task automatic read_back(input string what);
+    logic [8:0] want, got;
+    want = {done, code_p, code_n};
+    @(negedge clk) read_strobe = 1'b1;
+    @(negedge clk) read_strobe = 1'b0;
+    got[8] = read_data;
+    for (int i = 7; i >= 0; i--) begin
+      @(negedge clk) got[i] = read_data;
+    end
+    check(got === want, $sformatf("%s: read %b, want %b", what, got, want));
   endtask
 
   task automatic run_search(input int tp, input int tn);
@@ -84,6 +98,7 @@ module tb_zvs_search;
       @(posedge clk); #1 det_p = $urandom; det_n = $urandom;
     end
     check(code_p == 4'd15 && code_n == 4'd14 && done, "held after done");
+    read_back("readout after search");
 
     // en low again: back to reset values at once.
     #(TCK/3) en = 1'b0;
@@ -108,6 +123,7 @@ module tb_zvs_search;
     preset = 1'b0; preset_code_p = 4'd0; preset_code_n = 4'd0;
     repeat (15) @(posedge clk);
     #1 check(done && code_p == 4'd9 && code_n == 4'd6, "preset released, held");
+    read_back("readout after preset");
     no_x("after preset");
 
     // Search still correct after a preset burst.

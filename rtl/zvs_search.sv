@@ -4,7 +4,9 @@
 // cycles for the bias, then tries each bit from the MSB down on both sides in
 // step, two cycles a bit, and clears a bit when that side's det reads high.
 // done rises at the twelfth edge. With preset high the stored codes pass
-// straight to the outputs, also in reset, and the search is skipped.
+// straight to the outputs, also in reset, and the search is skipped. For
+// production test a read strobe loads {done, code_p, code_n} into a shift
+// register that shifts out MSB first on read_data, one bit a clk rise.
 
 module zvs_search (
     input  logic       clk,
@@ -14,9 +16,11 @@ module zvs_search (
     input  logic       preset,
     input  logic [3:0] preset_code_p,
     input  logic [3:0] preset_code_n,
+    input  logic       read_strobe,
     output logic [3:0] code_p,
     output logic [3:0] code_n,
-    output logic       done
+    output logic       done,
+    output logic       read_data
 );
 
   // reset release
@@ -65,5 +69,18 @@ module zvs_search (
   assign code_p = preset ? preset_code_p : sar_p;
   assign code_n = preset ? preset_code_n : sar_n;
   assign done   = done_q | (preset & run);
+
+  // readout
+  // The register is cleared with the search, so a read with en low returns
+  // zeros. It takes the outputs as the banks see them, preset included.
+  logic [8:0] read_shift;
+
+  always_ff @(posedge clk or negedge run) begin
+    if (!run)             read_shift <= 9'd0;
+    else if (read_strobe) read_shift <= {done, code_p, code_n};
+    else                  read_shift <= {read_shift[7:0], 1'b0};
+  end
+
+  assign read_data = read_shift[8];
 
 endmodule
