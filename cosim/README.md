@@ -1,8 +1,10 @@
 # cosim: zvs_search in ngspice through d_cosim + Verilator
 
 `zvs_search_cosim.sv` wraps `rtl/zvs_search.sv` with one input vector and
-one output vector (vlnggen reorders scalar ports). In the d_cosim instance
-the first node of each list is the vector's MSB:
+one output vector (vlnggen reorders scalar ports). The readout
+(`read_strobe`, `read_data`) is tied off inside the wrapper, since no deck
+reads the codes back. In the d_cosim instance the first node of each list is
+the vector's MSB:
 
 | d_cosim input # | `in[]` | signal           | d_cosim output # | `out[]` | signal    |
 |-----------------|--------|------------------|------------------|---------|-----------|
