@@ -37,11 +37,22 @@ module reclatch_model (
   real loss_c1_db_per_pf = 0.0;
   real loss_c2_db_per_pf2 = 0.0;
 
+  // Supply power: the drain feeds follow the same Class-E scaling with their
+  // own fitted losses, and the driver and bias scale as a power of the supply.
+  real feed_loss_db = 0.0;
+  real feed_loss_vdd_db_per_v = 0.0;
+  real feed_loss_c1_db_per_pf = 0.0;
+  real feed_loss_c2_db_per_pf2 = 0.0;
+  real driver_mw = 150.0;
+  real driver_vdd_exponent = 2.0;
+  real drive_mw = 1.0;
+
   // Turn-on voltage against the capacitance error, quadratic. The slope may
   // have either sign, since it depends on how hard the switch is driven.
   real von_opt_pct = 0.0;
   real von_slope_pct_per_pf = -200.0;
   real von_curve_pct_per_pf2 = 0.0;
+  real von_vdd_pct_per_v = 0.0;
 
   // time constants
   real tau_drain_ns = 2.0;
@@ -58,6 +69,8 @@ module reclatch_model (
   real time_step_ns = 0.01;
   /* verilator lint_off UNUSEDSIGNAL */
   real pout_dbm = -100.0;
+  real pdc_mw = 0.0;
+  real pae_pct = 0.0;
   /* verilator lint_on UNUSEDSIGNAL */
   real von_p_pct = 100.0;
   real von_n_pct = 100.0;
@@ -77,7 +90,8 @@ module reclatch_model (
   function automatic real von_fit_pct(input real c_pf);
     real error_pf;
     error_pf = c_pf - c_opt_pf;
-    return von_opt_pct + von_slope_pct_per_pf * error_pf + von_curve_pct_per_pf2 * error_pf * error_pf;
+    return von_opt_pct + von_vdd_pct_per_v * (vdd - vdd_fit)
+           + von_slope_pct_per_pf * error_pf + von_curve_pct_per_pf2 * error_pf * error_pf;
   endfunction
 
   function automatic real side_loss_db(input real c_pf);
@@ -92,11 +106,25 @@ module reclatch_model (
     return 1.365 * vdd * vdd / r_load_ohm * 1.0e3;
   endfunction
 
-  function automatic real pout_steady_dbm(input real cp_pf, input real cn_pf);
-    real power_mw;
-    power_mw = side_ideal_mw() * (10.0 ** (-side_loss_db(cp_pf) / 10.0)
-                                  + 10.0 ** (-side_loss_db(cn_pf) / 10.0));
-    return 10.0 * $log10(power_mw);
+  function automatic real pout_steady_mw(input real cp_pf, input real cn_pf);
+    return side_ideal_mw() * (10.0 ** (-side_loss_db(cp_pf) / 10.0)
+                              + 10.0 ** (-side_loss_db(cn_pf) / 10.0));
+  endfunction
+
+  function automatic real feed_loss(input real c_pf);
+    real error_pf;
+    error_pf = c_pf - c_opt_pf;
+    return feed_loss_db + feed_loss_vdd_db_per_v * (vdd - vdd_fit)
+           + feed_loss_c1_db_per_pf * error_pf + feed_loss_c2_db_per_pf2 * error_pf * error_pf;
+  endfunction
+
+  function automatic real feed_steady_mw(input real cp_pf, input real cn_pf);
+    return side_ideal_mw() * (10.0 ** (-feed_loss(cp_pf) / 10.0)
+                              + 10.0 ** (-feed_loss(cn_pf) / 10.0));
+  endfunction
+
+  function automatic real driver_steady_mw();
+    return driver_mw * (vdd / vdd_fit) ** driver_vdd_exponent;
   endfunction
 
   // Icarus 13 mis-runs a case statement on strings, so this is an if chain.
@@ -114,6 +142,14 @@ module reclatch_model (
     else if (name == "loss_vdd_db_per_v")     loss_vdd_db_per_v = value;
     else if (name == "loss_c1_db_per_pf")     loss_c1_db_per_pf = value;
     else if (name == "loss_c2_db_per_pf2")    loss_c2_db_per_pf2 = value;
+    else if (name == "feed_loss_db")          feed_loss_db = value;
+    else if (name == "feed_loss_vdd_db_per_v")  feed_loss_vdd_db_per_v = value;
+    else if (name == "feed_loss_c1_db_per_pf")  feed_loss_c1_db_per_pf = value;
+    else if (name == "feed_loss_c2_db_per_pf2") feed_loss_c2_db_per_pf2 = value;
+    else if (name == "driver_mw")             driver_mw = value;
+    else if (name == "driver_vdd_exponent")   driver_vdd_exponent = value;
+    else if (name == "drive_mw")              drive_mw = value;
+    else if (name == "von_vdd_pct_per_v")     von_vdd_pct_per_v = value;
     else if (name == "von_opt_pct")           von_opt_pct = value;
     else if (name == "von_slope_pct_per_pf")  von_slope_pct_per_pf = value;
     else if (name == "von_curve_pct_per_pf2") von_curve_pct_per_pf2 = value;
@@ -204,9 +240,13 @@ module reclatch_model (
       von_n_pct = 100.0 + envelope * (von_fit_pct(c_n_pf) - 100.0);
 
       if (envelope * envelope > 1.0e-10)
-        pout_dbm = pout_steady_dbm(c_p_pf, c_n_pf) + 20.0 * $log10(envelope);
+        pout_dbm = 10.0 * $log10(pout_steady_mw(c_p_pf, c_n_pf)) + 20.0 * $log10(envelope);
       else
         pout_dbm = OFF_DBM;
+
+      // The driver and bias draw from en on, the feeds with the swing.
+      pdc_mw = bias * driver_steady_mw() + envelope * envelope * feed_steady_mw(c_p_pf, c_n_pf);
+      pae_pct = (pdc_mw > 0.0) ? 100.0 * (10.0 ** (pout_dbm / 10.0) - drive_mw) / pdc_mw : 0.0;
     end
   end
 
