@@ -31,8 +31,8 @@ xfeed_p vdd drain_p spiral
 xfeed_n vdd drain_n spiral
 xload_p vdd drv_p spiral
 xload_n vdd drv_n spiral
-xtune_p drv_p drv_mid spiral
-xtune_n drv_mid drv_n spiral
+xtune_p gate_p tune_mid spiral
+xtune_n tune_mid gate_n spiral
 xmatch drain_p drain_n out 0 balun_match
 
 * samplers, the next stage on the drains and gates

@@ -71,18 +71,15 @@ xm_in_n cas_p sw_n VSS VSS sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 ad=290 a
 * The DC level comes from cas_gate, which follows EN so that in power-down the
 * thin pair sits under an off device and its leakage at 85 C falls away.
 * ngspice finds no thick-oxide model for 1200 um in one device, so the pair
-* stops at 960 um. The 4 x 1 pF couplers give it a larger share of the swing and
-* tune the node against the tune spirals at the carrier.
+* stops at 960 um. Two 1 pF couplers a side are enough to switch it, and each
+* unit more adds capacitance to the driver node, which slows the edges and
+* costs swing at ss_hot.
 xm_cas_p DRV_N lg_p cas_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=960 l=0.5 nf=96 ad=278 as=278 pd=1920 ps=1920
 xm_cas_n DRV_P lg_n cas_p VSS sky130_fd_pr__nfet_g5v0d10v5 w=960 l=0.5 nf=96 ad=278 as=278 pd=1920 ps=1920
 xcx_p1 DRV_P lg_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcx_p2 DRV_P lg_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcx_p3 DRV_P lg_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcx_p4 DRV_P lg_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcx_n1 DRV_N lg_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcx_n2 DRV_N lg_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcx_n3 DRV_N lg_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcx_n4 DRV_N lg_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrx_p cas_gate lg_p VSS sky130_fd_pr__res_high_po w=1.41 l=3.5
 xrx_n cas_gate lg_n VSS sky130_fd_pr__res_high_po w=1.41 l=3.5
 
@@ -97,22 +94,18 @@ xm_cg_p cas_gate en_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=80 l=0.15 nf=16 ad=2
 xc_cg1 cas_gate VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc_cg2 cas_gate VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* drain resistors across the spirals, 8 x 400 ohm for current density
+* drain resistors across the spirals, 6 x 400 ohm for current density
 xrd_p1 VDD DRV_P VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrd_p2 VDD DRV_P VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrd_p3 VDD DRV_P VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrd_p4 VDD DRV_P VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrd_p5 VDD DRV_P VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrd_p6 VDD DRV_P VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
-xrd_p7 VDD DRV_P VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
-xrd_p8 VDD DRV_P VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrd_n1 VDD DRV_N VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrd_n2 VDD DRV_N VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrd_n3 VDD DRV_N VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrd_n4 VDD DRV_N VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrd_n5 VDD DRV_N VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrd_n6 VDD DRV_N VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
-xrd_n7 VDD DRV_N VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
-xrd_n8 VDD DRV_N VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 
 .ends latch_driver

@@ -23,15 +23,17 @@ xm_vb VB_DRV VB_DRV VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35
 xm_vb_off VB_DRV en_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4 ps=4
 xc_vb VB_DRV VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* switch replica, 50 fingers at 200 uA
-* The replica runs at 200 nA a square rather than the 100 nA of the threshold
-* definition, because as a diode it sees about 0.8 V of drain and its DIBL
-* lowers its gate voltage by about 40 mV against the finger at 0.1 V.
+* switch replica, 10 fingers at 200 uA
+* The replica runs at 1 uA a square, ten times the threshold definition, which
+* puts VG_SW 50 to 80 mV above the threshold at tt, ss_hot and ff_cold. The gate's
+* mean is VG_SW, so the gate rises that much further above the threshold, and its
+* edges are steep enough to keep the duty under 54%. At ss_cold the stack runs
+* out of headroom and VG_SW stays about 50 mV under the threshold.
 * A copy of the follower at the follower's current density sits on top of the
 * replica, so the follower gives the replica's gate voltage back on VG_SW.
 xm_prep rep_top pmir VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16 ad=37.1 as=37.1 pd=256 ps=256
 xm_copy rep_top rep_top rep VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=58 as=58 pd=400 ps=400
-xm_rep rep rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=500 l=0.5 nf=50 ad=145 as=145 pd=1000 ps=1000
+xm_rep rep rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=29 as=29 pd=200 ps=200
 xm_rep_off rep en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2 ps=2
 
 * VG_SW follower, 100 uA

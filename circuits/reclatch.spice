@@ -19,9 +19,12 @@ xfeed_p VDD drain_p spiral
 xfeed_n VDD drain_n spiral
 xload_p VDD drv_p spiral
 xload_n VDD drv_n spiral
-* The tune spirals sit in series across the driver outputs with a floating
-* midpoint, so each side sees 1.485 nH more in the differential mode only.
-xtune_p drv_p drv_mid spiral
-xtune_n drv_mid drv_n spiral
+* The tune spirals sit in series across the switch gates with a floating
+* midpoint, so each gate sees 2.97 nH to a virtual ground in the differential
+* mode only. With the gate's capacitance this is slightly inductive at the
+* carrier, so the coupler passes about 1.03 of the driver's swing rather than
+* 0.88, and the DC level still comes from VG_SW through Rb.
+xtune_p gate_p tune_mid spiral
+xtune_n tune_mid gate_n spiral
 xmatch drain_p drain_n OUT VSS balun_match
 .ends reclatch

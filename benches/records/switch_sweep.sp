@@ -42,8 +42,8 @@ xfeed_p vdd_pa drain_p spiral
 xfeed_n vdd_pa drain_n spiral
 xload_p vdd_drv drv_p spiral
 xload_n vdd_drv drv_n spiral
-xtune_p drv_p drv_mid spiral
-xtune_n drv_mid drv_n spiral
+xtune_p gate_p tune_mid spiral
+xtune_n tune_mid gate_n spiral
 xmatch drain_p drain_n out 0 balun_match
 
 * threshold finger, 100 nA a square at 0.1 V

@@ -296,3 +296,53 @@ The driver wakes and rests quietly at every crossing, and power-down and settlin
 ### Drain pushed up just before turn-on
 
 In the sweep at tt (schematic) the turn-on voltage falls as the bank grows, from 115% of the supply at code 0 to 94% at code 15. Drain P reaches its minimum of 1.2 V (code 0) to 1.5 V (code 15) about 50 ps before turn-on, and then rises by about 1 V while drain N swings up as the other switch opens. The weak switch never pulls the drain to zero, and in the last 50 ps the drain is pushed up, either through its own switch's gate-drain capacitance as the gate rises or through the transformer as drain N swings up. The two paths were not separated. The whole bank range then sits on the far side of the optimum for this gate drive. This is open with the gate drive.
+
+## Gate drive, fourth attempt
+
+The switch gate now rises 1.34 V (ss_hot) to 2.16 V (ff_cold) above the threshold on the schematic. The tune spirals moved from the driver outputs to the switch gates, the cross pair has two couplers a side instead of four, the drain resistors are six units a side instead of eight, and the switch replica is ten fingers instead of fifty. Output power and efficiency rose by 2 to 3 dB and 4 to 5 points but still miss their rows. The runs are listed in `benches/records/README.md` (gate drive record, schematic, code 8, 30 ns), and the project figures below are from `signoff sim signoff/reclatch.toml tx --samples 0 --schematic`.
+
+### Where the driver's swing went
+
+We read the third driver's tt waveform (record run 1) before changing anything. The driver node sits at 1.68 V on average, 0.12 V under the supply because of the DC drop across the load spiral. It swings from 0.24 V to 3.15 V, with a fundamental of 1.57 V. The trough is flat, because the cross device is in triode with only about 0.2 V across it, so at tt the node is held by its headroom under the supply and more driver current buys no more swing. At ss_hot the amplifying pair's gates reach only 1.43 V and the trough stays at 0.30 V, so there the node is short of current as well.
+
+The coupler does its job. The gate's fundamental is 0.88 of the driver node's (0.90 at ss_hot) and 1.5 degrees ahead of it, which puts the gate's effective capacitance with its Miller share near 1.1 pF against the 8.2 pF coupler. Rb draws 3.6 mW a side at the carrier and turns the gate by about 1.5 degrees, so it takes little of the swing. The drain resistors take 51 mW of the driver's 177 mW.
+
+The loss is in where the swing is centred. The coupler passes no DC, so the gate's mean is VG_SW, which the replica set 30 mV (tt) to 50 mV (ss_hot) under the threshold. Only half of the gate's 2.59 V swing lies above the threshold, which gives 0.88 x 2.91 / 2 - 0.03 = 1.25 V at tt (1.26 V measured) and 0.93 V measured at ss_hot. The open list's reading that the gate gets about half of the driver's swing is not right. It gets 0.88 of it, and half of that lies below the threshold. For 1.8 V above the threshold this arrangement needs about 4.1 V of peak-to-peak swing on a node whose mean is 1.68 V, so the aim can't be reached by driving harder.
+
+### What was tried
+
+| Change (record runs) | Effect at tt | Effect at ss_hot | Kept |
+|---|---|---|---|
+| Fewer drain resistors: 100 ohm, 200 ohm, none (2, 6, 3, 7) | gate up to 1.56 V and driver down to 118 mW, but the rising edge slows to 84, 91 and 103 ps, because the tank alone recharges the driver node | 1.03 V at 100 ohm, 87 ps | 67 ohm only |
+| VG_SW raised by a bench level, 0.2 V and 0.15 V (5, 9) | 1.48 V, duty 54.6% | 1.11 V, duty 56.1% | a smaller step, through the replica |
+| Last limiter stage 1.5 times wider (10) | | 0.96 V for 8 mW more | no |
+| 0.8 pF MIM from the tune spirals' midpoint to VSS, to shape the second harmonic (8) | no change | | no |
+| Tune spirals across the gates (11, 12) | ratio 0.88 to 1.03, 1.42 V, edges unchanged | 1.03 V | yes |
+| One tune spiral across the gates and none at the driver (13 to 15, 17) | ratio 1.25, 1.93 V, but 87 ps edges | the driver node loses swing (0.87 V fundamental), 1.05 V and 104 ps | no |
+| Two cross couplers a side instead of four (16, 18) | 1.52 V, edges 68 ps | 1.12 V, 71 ps | yes |
+| Switch of 800 um and 1 mm on the fourth driver (29, 30) | | 1.13 V and 0.98 V, PAE 10.2% and 11.0% against 7.9% | no |
+
+The DC-coupled fallback was judged from run 1's waveform and not built. Its gate would be the driver node itself, 0.24 V to 3.15 V against a 0.78 V threshold, which is above the threshold for 62% of the period. That is the AC-coupled gate with its mean 0.9 V above the threshold, and it misses the duty for the same reason that a large VG_SW offset does, unless the driver node's edges become much steeper than a tank of this capacitance allows. It would also need a thick-oxide header carrying the driver's 98 mA.
+
+### The fix
+
+With the tune spirals across the gates, each gate sees 2.97 nH to the midpoint, which is a virtual ground in the differential mode. Against the gate's 1.1 pF this is slightly inductive at the carrier, so the coupler and the gate step the fundamental up a little instead of dividing it (1.03 of the driver node). The harmonics still see the capacitive divider (about 0.9 at three times the carrier), so the edges do not slow. The driver node loses the tune spirals but now sees the gate branch as an inductance, and with the drain resistors' low Q it swings as before. The DC level still comes from VG_SW through Rb, since both gates sit at VG_SW and the spirals carry no DC. One spiral straight across the gates gives more step-up, but the gate node then sits close to its own resonance, the edges slow and the driver node detunes at ss_hot.
+
+Two couplers a side still switch the cross pair, and the driver node carries less capacitance, so the edges sharpen by about 8 ps and the swing grows at ss_hot. The margin in the edges is spent on drain resistors of 67 ohm (six units), which give more swing and 12 mW less driver power at tt. The replica at ten fingers runs at 1 uA a square, so VG_SW sits 50 to 80 mV above the threshold, and the steeper edges keep the duty under 54%.
+
+| Corner | Pout (dBm) | PAE (%) | Pdc (mW) | Driver (mW) | Threshold (V) | VG_SW (V) | Gate low (V) | Gate high (V) | Duty (%) | Edge (ps) | Turn-on (% VDD) | Codes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15.2 | 12.5 | 259 | 172 | 0.785 | 0.858 | 1.46 | 1.74 | 51.6 | 73 | 94 | 15, 15 |
+| ss_cold | 14.9 | 16.0 | 189 | 115 | 0.927 | 0.878 | 1.48 | 1.39 | 51.3 | 77 | 93 | 15, 15 |
+| ss_hot | 12.3 | 9.4 | 169 | 112 | 0.757 | 0.834 | 1.22 | 1.34 | 53.1 | 76 | 95 | 15, 15 |
+| ff_cold | 17.4 | 14.4 | 373 | 256 | 0.825 | 0.879 | 1.70 | 2.16 | 50.0 | 68 | 97 | 15, 15 |
+
+Against the third driver on the schematic, Pout rose from 13.2 to 15.2 dBm at tt and from 9.3 to 12.3 dBm at ss_hot, and PAE from 8.2 to 12.5% and from 4.9 to 9.4%. The core bench (`signoff sim signoff/pa_core.toml core --schematic`) gives 14.95 dBm at tt and 11.9 dBm at ss_hot against 15, where the third driver's drawing gave 13.5 and 9.0 dBm extracted. The gate rows are met at every corner. At ss_cold the replica's stack still lacks headroom (CH10), so VG_SW sits 49 mV under the threshold there, which the gate's larger swing covers. The quiet bench gives -107 dBm and -105 dB of decay at ss_cold and -92 dBm and -101 dB at ff_cold (schematic), so the lighter damping did not make the driver ring. The start bench settles in 18.4 ns at ss_hot against 27.5 ns before, because `cas_gate` now charges two couplers fewer a side. The sweep at tt keeps steps of at most 3.2% with no reversal, but the turn-on voltage still runs from 117% of the supply at code 0 to 94% at code 15, and the sampling lead grew to 8.5 to 14.4 ps (sample_early), because the sampler takes its edge from the opposite gate, which now swings further about a higher VG_SW. The sampler's lead will need trimming again.
+
+### What still limits output power
+
+A stronger gate alone does not close pout and pae. In record run 13 the gate rose 1.93 V above the threshold at tt and Pout stayed at 13.7 dBm, while at ss_hot a wider switch raised PAE from 7.9% to 11.0% with less gate swing (runs 29 and 30). The turn-on voltage is still 93 to 97% of the supply, and in run 13 the drain rose from 1.3 V to 2.2 V in the 50 ps after the gate crossed the threshold, as in "Drain pushed up just before turn-on". So the 600 um switch's on-resistance and the drain network's tuning now set the output power, not the gate drive. The 600 um switch was kept, because a wider one costs the gate rows and adds drain capacitance to a code 0 that is already 0.10 pF over its limit. The search ends at code 15 on both sides at every corner, but the held value is still far from the drain (sample_error), so the codes say little about the tuning.
+
+### What the drawing must follow
+
+Inside the core, the latch driver loses the cross-pair couplers `xcx_p3`, `xcx_p4`, `xcx_n3` and `xcx_n4` (22 um x 22 um MIM) and the drain resistors `xrd_p7`, `xrd_p8`, `xrd_n7` and `xrd_n8` (res_high_po, 5.73 um x 5.8 um). Nothing else in the core changes. Outside it, the tune spirals connect to GATE_P and GATE_N instead of DRV_P and DRV_N, so the gates need pins that a spiral can reach. The bias cell's replica `xm_rep` is 100 um in ten fingers. Until the core is redrawn, LVS of the drawn core fails against this schematic, and `signoff run` simulates the old drawing with the new spiral arrangement, so its figures are not those of either design.

@@ -6,6 +6,7 @@ header itself, so it is called from any folder with a run folder and a corner.
 ```
 python3 benches/records/switch_sweep.py RUNDIR ss_hot --widths 500,700,1000 --offsets 0,0.3,0.5
 python3 benches/records/balun_match.py tt
+python3 benches/records/gate_drive.py RUNDIR tt tune_gate_cx2+rep10+rd67 --base 0110f68
 ```
 
 ## Switch sweep
@@ -186,3 +187,52 @@ sampler's divider, averaged over drain voltages of 0.2 to 6 V:
 
 Code 15 is in range but code 0 is 0.10 pF over, and the effective span is only
 0.19 pF, because each off unit still holds about 7.5 fF.
+
+## Gate drive
+
+`gate_drive.sp` is the switch sweep's output stage with the driver node, the
+cross pair's source and gate and the amplifying gate saved as well. Its runner
+copies the circuits into the run folder and applies a variant's edits to the
+copies, so a variant never touches `circuits/`. Variants are edits of the third
+driver and are joined with `+` (`tune_gate_cx2+rep10+rd67`). The tune spirals are
+placed as the top level places them unless a variant moves them. Each run is
+30 ns at code 8 with a 600 um switch unless the table says otherwise, and the
+figures come from the last 16 carrier periods. Gate low and high are the
+distances below and above the threshold, and the edge is the slower 20 to 80%
+edge of gate P. Ratio is the gate's fundamental over the driver node's.
+
+| Run | Variant | Corner | Pout (dBm) | PAE (%) | Driver (mW) | Driver node (V) | Ratio | Gate low (V) | Gate high (V) | Duty (%) | Edge (ps) | Turn-on (% VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | third driver | tt | 13.5 | 8.6 | 177 | 0.24 to 3.15 | 0.88 | 1.33 | 1.26 | 51.0 | 73 | 102 |
+| 4 | third driver | ss_hot | 8.8 | 4.4 | 109 | 0.30 to 2.62 | 0.90 | 1.19 | 0.93 | 51.5 | 75 | 102 |
+| 2 | drain resistors 100 ohm | tt | 14.0 | 10.6 | 149 | 0.15 to 3.33 | 0.88 | 1.42 | 1.39 | 50.2 | 84 | 97 |
+| 7 | drain resistors 100 ohm | ss_hot | 10.0 | 6.4 | 93 | 0.20 to 2.75 | 0.90 | 1.30 | 1.03 | 51.0 | 87 | 96 |
+| 6 | drain resistors 200 ohm | tt | 14.1 | 11.6 | 133 | 0.10 to 3.40 | 0.88 | 1.47 | 1.45 | 49.7 | 91 | 95 |
+| 3 | no drain resistors | tt | 14.0 | 12.5 | 118 | 0.03 to 3.56 | 0.88 | 1.55 | 1.56 | 49.1 | 103 | 93 |
+| 5 | VG_SW 0.2 V up (bench level) | tt | 15.0 | 11.3 | 176 | 0.24 to 3.16 | 0.88 | 1.08 | 1.48 | 54.6 | 76 | 93 |
+| 9 | VG_SW 0.15 V up (bench level) | ss_hot | 11.1 | 7.2 | 108 | 0.30 to 2.62 | 0.90 | 0.97 | 1.11 | 56.1 | 77 | 95 |
+| 10 | last limiter stage 1.5 times wider | ss_hot | 9.0 | 4.4 | 117 | 0.29 to 2.65 | 0.90 | 1.19 | 0.96 | 51.3 | 75 | 102 |
+| 8 | 0.8 pF MIM from the tune midpoint to VSS | tt | 13.5 | 8.6 | 176 | 0.25 to 3.20 | 0.88 | 1.31 | 1.30 | 50.5 | 76 | 101 |
+| 11 | tune spirals across the gates | tt | 14.2 | 9.7 | 179 | 0.26 to 3.08 | 1.03 | 1.53 | 1.42 | 51.3 | 76 | 100 |
+| 12 | tune spirals across the gates | ss_hot | 9.8 | 5.5 | 110 | 0.32 to 2.56 | 1.03 | 1.32 | 1.03 | 51.7 | 77 | 101 |
+| 13 | one tune spiral across the gates, none on the driver | tt | 13.7 | 8.0 | 209 | 0.29 to 3.26 | 1.25 | 1.81 | 1.93 | 49.8 | 87 | 112 |
+| 14 | one tune spiral across the gates, none on the driver | ss_hot | 7.8 | 3.2 | 123 | 0.50 to 2.41 | 1.23 | 1.30 | 1.05 | 50.0 | 104 | 109 |
+| 15 | as 14, six cross couplers | ss_hot | 5.3 | 1.8 | 107 | 0.58 to 2.28 | 1.24 | 1.20 | 0.88 | 49.6 | 118 | 111 |
+| 17 | as 14, two cross couplers | ss_hot | 7.6 | 3.0 | 125 | 0.56 to 2.33 | 1.23 | 1.21 | 0.96 | 50.2 | 99 | 105 |
+| 18 | tune spirals across the gates, two cross couplers | tt | 14.2 | 9.6 | 181 | 0.27 to 3.18 | 1.03 | 1.53 | 1.52 | 50.7 | 68 | 107 |
+| 16 | tune spirals across the gates, two cross couplers | ss_hot | 10.2 | 5.8 | 116 | 0.33 to 2.65 | 1.03 | 1.32 | 1.12 | 50.9 | 71 | 105 |
+| 19 | as 16, replica of 10 fingers | ss_hot | 11.0 | 6.9 | 115 | 0.33 to 2.65 | 1.03 | 1.23 | 1.21 | 52.6 | 72 | 101 |
+| 20 | as 16, drain resistors 67 ohm | ss_hot | 10.8 | 6.9 | 109 | 0.27 to 2.74 | 1.03 | 1.39 | 1.21 | 50.7 | 74 | 103 |
+| 21 | as 16 with both, the fourth driver | tt | 14.8 | 11.4 | 169 | 0.22 to 3.30 | 1.03 | 1.50 | 1.71 | 51.4 | 73 | 101 |
+| 22 | as 16 with both, the fourth driver | ss_hot | 11.5 | 7.9 | 109 | 0.27 to 2.75 | 1.03 | 1.30 | 1.30 | 52.3 | 75 | 99 |
+| 29 | fourth driver, 800 um switch | ss_hot | 12.6 | 10.2 | 107 | 0.30 to 2.63 | 0.99 | 1.22 | 1.13 | 53.0 | 80 | 98 |
+| 30 | fourth driver, 1 mm switch | ss_hot | 12.8 | 11.0 | 105 | 0.35 to 2.55 | 0.95 | 1.13 | 0.98 | 53.7 | 87 | 104 |
+
+Run numbers follow the log of this attempt, in which runs 23 to 28 were project
+benches or did not simulate. Runs 1 to 22 were taken on the third driver's circuits (commit 0110f68) and
+runs 29 and 30 on the fourth driver, with the working tree as it is committed
+(no `--base`). Runs 5 and 9 replace VG_SW by a bench level on the replica, which
+only the record does. The third driver's drain resistors are 8 x 400 ohm
+(50 ohm) a side, and the 67, 100 and 200 ohm rows keep 6, 4 and 2 of the units.
+`switch_sweep.sp` now places the tune spirals across the gates as the top level
+does, while its tables above were taken with them across the driver outputs.
