@@ -59,6 +59,25 @@ The project's own rows from the same run:
 
 The gate edges are 74 to 83 ps (20 to 80%), the drain peaks at 3.2 V (ss_hot) to 5.6 V (ff_cold), and the driver takes 184 mW at tt. The turn-on voltage falls as the bank grows, from 105 to 116% of the supply at code 0 to 89 to 95% at code 15, so the range does not bracket zero and the search ends at one end. The drawn core passes DRC (KLayout and Magic), LVS and extraction, measures 87,946 um2, and the planted layout fault is caught. Everything not met is listed with its reason in `signoff/pending`, which CI prints.
 
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | the only supply |
+| RF_P, RF_N | in | 0 dBm available in total, 50 ohm each, antiphase | carrier, 2.44 GHz |
+| OUT | out | 50 ohm, single-ended | balun-match output |
+| IREF | in | 50 uA sunk into the chip | bias reference |
+| CAL_CLK | in | CMOS, carrier divided by 16 (152.5 MHz) | comparator and logic clock |
+| EN | in | CMOS | wake, low is power-down |
+| PRESET, PRESET_CODE_P[3:0], PRESET_CODE_N[3:0] | in | CMOS | stored codes, loaded in place of a search |
+| DONE | out | CMOS | end of search |
+| READ_STROBE | in | CMOS | high at a CAL_CLK rise loads {DONE, CODE_P[3:0], CODE_N[3:0]} into the readout register |
+| READ_DATA | out | CMOS | readout, MSB (DONE) first from the loading rise, one bit a CAL_CLK rise, best sampled on the falling edge |
+| CODE_P[3:0], CODE_N[3:0] | logic to analog | CMOS | bank codes |
+| DET_P, DET_N | analog to logic | CMOS | detector decisions, valid before the next CAL_CLK rise |
+
+The readout register is cleared while EN is low, so a read in power-down returns zeros. The datasheet (`doc/datasheet.md`) gives the search's timing and the readout's bit order.
+
 ## Sign-off
 
 The project is signed off by `signoff`, a tool the project needs but does not contain (read `signoff help`). Its last line is the verdict. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. There are two configurations:
@@ -72,7 +91,7 @@ The `.limits.toml` files are copies of the locked specification rows and are nev
 
 ## Set-up
 
-The machine must have ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLayout, GNU make, `signoff` and Python 3 (`.ci/run` installs NumPy, pytest and the KLayout Python module). The sky130A PDK is expected under `$PDK_ROOT`.
+The machine must have ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD, Yosys, OpenROAD-flow-scripts (under `$FLOW_HOME`), GNU make, `signoff` and Python 3 (`.ci/run` installs NumPy, pytest and the KLayout Python module). The sky130A PDK is expected under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
@@ -81,6 +100,8 @@ The machine must have ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLay
 | `make test` | the pytest suite, the logic self-check and `signoff run` on both configurations |
 | `make layout-png` | remakes `doc/pa_core_layout.png` after a layout change |
 | `make crossings` | each bench at the crossings of the ranges that the corners leave out, outside CI |
+| `make logic-selfcheck` | the search logic's bench around the real-number model and its reset test in Icarus |
+| `make flow` | the search logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners |
 
 CI runs `.ci/run`, which installs what it needs, runs `make test` and prints `signoff/pending`.
 
@@ -95,6 +116,8 @@ CI runs `.ci/run`, which installs what it needs, runs `make test` and prints `si
 | pd | `benches/pd.sp` | a 20 ns burst, then EN low with carrier, clock and reference running, 140 ns |
 | match | `benches/match.sp` | AC run of the balun-match alone into 50 ohm |
 | core | `benches/core.sp` | the core alone at code 8 with its spirals, balun-match, bias cell and samplers, 25 ns |
+| logic | `make -s -f mk/logic.mk logic-bench` | the search around the real-number model (searches ending on every code, supply and corner changes, EN and CAL_CLK interrupted, preset, readout) and the reset test, in Icarus |
+| flow | `flow/run.sh` | the stock OpenROAD flow on sky130hd, then timing of the routed block at the slow and fast corners with a 5% derate |
 
 The figures are computed by `reclatch/post.py` from the traces each deck writes. Turn-on is read where a switch gate rises through the switch threshold, which the deck finds from a bench-only copy of one switch finger. `benches/records/` keeps the sweeps that chose the switch width and the balun-match, and `benches/blocks/` the comparator's and sampler's own benches.
 
@@ -113,7 +136,8 @@ Each run is single-threaded. In the clean-clone CI run of dd1e743, with eight ru
 | `circuits/` | one block a file: latch driver, switch pair, shunt bank, ZVS sampler, comparator, bias cell, core, top level |
 | `models/` | the lumped spiral and balun-match outside the drawn core |
 | `layout/` | the core's drawing script, its device cells, the finger merge and the planted layout fault |
-| `rtl/` | the search logic and its Icarus self-check |
+| `rtl/` | the search logic, its bench around the model, the reset test and the planted logic fault |
+| `flow/` | the OpenROAD flow's script, configuration and constraints |
 | `cosim/` | the d_cosim wrapper and a smoke deck |
 | `benches/` | the sign-off benches, `benches/blocks/` for block benches, `benches/records/` for design sweeps, `benches/crossings/` for the crossing corners |
 | `reclatch/` | the measurement code |

@@ -89,7 +89,7 @@ With PRESET high the stored codes pass straight to the banks and DONE rises with
 
 ## Readout
 
-For production test the logic returns DONE and both codes on one pin. READ_STROBE high at a CAL_CLK rise loads {DONE, CODE_P[3:0], CODE_N[3:0]} into a 9-bit register, and READ_DATA shows its most significant bit (DONE) from that rise. Each later CAL_CLK rise with READ_STROBE low shifts the next bit out, so the ninth bit (CODE_N[0]) appears after the eighth rise. The register is cleared while EN is low, so a read in power-down returns zeros. It takes the codes as the banks see them, preset included.
+For production test the logic returns DONE and both codes on one pin. READ_STROBE high at a CAL_CLK rise loads {DONE, CODE_P[3:0], CODE_N[3:0]} into a 9-bit register, and READ_DATA shows its most significant bit (DONE) from that rise. Each later CAL_CLK rise with READ_STROBE low shifts the next bit out, so the ninth bit (CODE_N[0]) appears at the eighth rise after the loading one. READ_DATA is best sampled on the falling edge. A strobe held high reloads the register at every rise. The register is cleared while EN is low, so a read in power-down returns zeros. It takes the codes as the banks see them, preset included.
 
 | Bit on READ_DATA, after the loading rise | Value |
 |---|---|
