@@ -23,9 +23,9 @@ UNIT_INVERTERS = dict(inv1_n=(1, 0.5), inv1_p=(2, 0.5), inv2_n=(2, 0.5), inv2_p=
 BANK_BITS = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 AMPLIFIER = dict(kind="nfet_01v8", w=1000, l=0.15, nf=200)
 CROSS = dict(kind="nfet_g5v0d10v5", w=960, l=0.5, nf=96)
-CROSS_CAP = dict(w=22, l=22, columns=2, rows=2)
+CROSS_CAP = dict(w=22, l=22, columns=2, rows=1)
 CROSS_BIAS = dict(w=1.41, l=3.5)
-LOAD = dict(w=5.73, l=5.8, count=8)
+LOAD = dict(w=5.73, l=5.8, count=6)
 INPUT_CAP = dict(w=20, l=20)
 FEEDBACK = dict(w=0.35, l=5)
 PULL_UP_BIAS = dict(w=0.35, l=200)
