@@ -346,3 +346,9 @@ A stronger gate alone does not close pout and pae. In record run 13 the gate ros
 ### What the drawing must follow
 
 Inside the core, the latch driver loses the cross-pair couplers `xcx_p3`, `xcx_p4`, `xcx_n3` and `xcx_n4` (22 um x 22 um MIM) and the drain resistors `xrd_p7`, `xrd_p8`, `xrd_n7` and `xrd_n8` (res_high_po, 5.73 um x 5.8 um). Nothing else in the core changes. Outside it, the tune spirals connect to GATE_P and GATE_N instead of DRV_P and DRV_N, so the gates need pins that a spiral can reach. The bias cell's replica `xm_rep` is 100 um in ten fingers. Until the core is redrawn, LVS of the drawn core fails against this schematic, and `signoff run` simulates the old drawing with the new spiral arrangement, so its figures are not those of either design.
+
+### Redrawn and extracted
+
+The drawing follows with two cross couplers and six drain resistors a side, and passes DRC and LVS at 80,593 um2. A `signoff run signoff/reclatch.toml --only spec` on the extracted core (no mismatch figures, because two tx samples ran out of time on a loaded machine) gave 15.1 dBm and 12.2% at tt, 14.8 dBm and 15.5% at ss_cold, 11.8 dBm and 8.6% at ss_hot and 17.4 dBm and 14.3% at ff_cold, with the gate 1.24 V (ss_hot) to 1.99 V (ff_cold) above the threshold. `signoff sim signoff/pa_core.toml core` gave 14.8, 14.5, 11.5 and 17.1 dBm for the core alone. The settle time fell to 20.5 ns at ss_hot, off_output is -82 dBm at ff_cold, and the sampling lead is 3.3 to 20.9 ps, so no corner samples late.
+
+The search now ends inside the code range at tt (codes 14 and 14) and ss_hot (12 and 12), so row function_tt is met by its measure (done, codes 1 to 14, at least 10 dBm). This is not a tuned loop. The held sample is still 143 to 165% of the supply away from the drain at turn-on, and the turn-on voltage is above 90% of the supply at every code, so the codes come from the detector's error, not from the drain. The search still ends at code 15 on both sides at ss_cold and ff_cold.
