@@ -59,6 +59,7 @@ module reclatch_model (
   real delay_ns = 1.0;
   real tau_bias_ns = 3.0;
   real tau_env_ns = 3.0;
+  real env_bias_exponent = 1.0;
 
   // detector, referred to the drain
   real threshold_pct = 4.0;
@@ -157,6 +158,7 @@ module reclatch_model (
     else if (name == "delay_ns")              delay_ns = value;
     else if (name == "tau_bias_ns")           tau_bias_ns = value;
     else if (name == "tau_env_ns")            tau_env_ns = value;
+    else if (name == "env_bias_exponent")     env_bias_exponent = value;
     else if (name == "threshold_pct")         threshold_pct = value;
     else if (name == "offset_p_pct")          offset_p_pct = value;
     else if (name == "offset_n_pct")          offset_n_pct = value;
@@ -218,7 +220,8 @@ module reclatch_model (
   always @(posedge en) en_time_ns <= $realtime;
 
   // Envelope: after en and a dead time the bias settles with tau_bias and
-  // the output amplitude follows the bias with tau_env. The drain capacitance
+  // the output amplitude follows a power of the bias with tau_env. The power
+  // is below one because the amplitude saturates before the bias has settled. The drain capacitance
   // of each side follows its code with tau_drain. With no swing the drain sits
   // at the supply, so the turn-on voltage starts from 100% and moves to its
   // fitted value with the amplitude.
@@ -231,7 +234,7 @@ module reclatch_model (
         bias = follow(bias, 1.0, time_step_ns, tau_bias_ns);
       else if (en !== 1'b1)
         bias = 0.0;
-      envelope = (en === 1'b1) ? follow(envelope, bias, time_step_ns, tau_env_ns) : 0.0;
+      envelope = (en === 1'b1) ? follow(envelope, bias ** env_bias_exponent, time_step_ns, tau_env_ns) : 0.0;
 
       c_p_pf = follow(c_p_pf, c_code_pf(c0_p_pf, c_step_p_pf, code_p), time_step_ns, tau_drain_ns);
       c_n_pf = follow(c_n_pf, c_code_pf(c0_n_pf, c_step_n_pf, code_n), time_step_ns, tau_drain_ns);

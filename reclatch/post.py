@@ -36,13 +36,15 @@ class _Parser(argparse.ArgumentParser):
 class Traces:
     """Columns of one bench's trace file, checked for finite values as they are used."""
 
-    def __init__(self, columns, source="traces", scale="time"):
+    def __init__(self, columns, source="traces", scale="time", advancing=True):
         self.columns = {name: np.asarray(values, dtype=float) for name, values in columns.items()}
         self.source = str(source)
         self._checked = set()
         values = self[scale]
         if values.size < 2:
             raise MeasurementError(f"{self.source}: fewer than two rows")
+        if not advancing:
+            return
         if np.any(np.diff(values) < 0):
             row = int(np.argmax(np.diff(values) < 0)) + 1
             raise MeasurementError(f"{self.source}: {scale} goes backwards at data row {row + 1}")
@@ -63,8 +65,12 @@ class Traces:
         return values
 
 
-def read_traces(path, scale="time"):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_traces(path, scale="time", advancing=True):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    With advancing false the scale may repeat, as in a file appended to once
+    for each run of a loop.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -87,7 +93,7 @@ def read_traces(path, scale="time"):
         raise MeasurementError(f"{path}: header only, no data rows")
 
     data = _parse_rows(path, rows, len(header))
-    return Traces(dict(zip(header, data.T)), source=path.name, scale=scale)
+    return Traces(dict(zip(header, data.T)), source=path.name, scale=scale, advancing=advancing)
 
 
 def _parse_rows(path, rows, width):
@@ -329,7 +335,7 @@ def measure_tx(traces, vdd):
     return figures, notes
 
 
-def _held_intervals(time, code):
+def held_intervals(time, code, required=CODES):
     """Longest interval over which each code is held, from the first to the last held sample."""
     nearest = np.rint(code)
     held = np.abs(code - nearest) < 0.25
@@ -349,7 +355,7 @@ def _held_intervals(time, code):
         interval = (time[first], time[last])
         if value not in intervals or interval[1] - interval[0] > intervals[value][1] - intervals[value][0]:
             intervals[value] = interval
-    missing = [code for code in CODES if code not in intervals]
+    missing = [code for code in required if code not in intervals]
     if missing:
         raise MeasurementError(f"code never holds {', '.join(map(str, missing))}")
     return intervals
@@ -374,7 +380,7 @@ def sampling_leads(traces, side, threshold, instants):
 def measure_sweep(traces, vdd):
     notes = []
     time = traces["time"]
-    intervals = _held_intervals(time, traces["code"])
+    intervals = held_intervals(time, traces["code"])
     threshold = switch_threshold(traces)
 
     # Turn-ons in the second half of each held code
@@ -426,19 +432,24 @@ def measure_sweep(traces, vdd):
     return figures, notes
 
 
+def carrier_envelope(time, values, start, stop):
+    """Carrier amplitude in each whole period from start to stop, with the period edges."""
+    count = int((stop - start) / PERIOD_S + 1e-9)
+    if count < 5:
+        raise MeasurementError(f"only {count} carrier periods after en, 5 are needed")
+    edges = start + PERIOD_S * np.arange(count + 1)
+    envelope = np.array([abs(fourier(time, values, begin, end, CARRIER_HZ))
+                         for begin, end in zip(edges[:-1], edges[1:])])
+    return edges, envelope
+
+
 def measure_start(traces, vdd):
     notes = []
     time = traces["time"]
     out = traces["out"]
     enable = first_rise(time, traces["en"], vdd / 2, "en")
 
-    # Envelope, one value per carrier period
-    count = int((time[-1] - enable) / PERIOD_S + 1e-9)
-    if count < 5:
-        raise MeasurementError(f"only {count} carrier periods after en, 5 are needed")
-    edges = enable + PERIOD_S * np.arange(count + 1)
-    envelope = np.array([abs(fourier(time, out, begin, end, CARRIER_HZ))
-                         for begin, end in zip(edges[:-1], edges[1:])])
+    edges, envelope = carrier_envelope(time, out, enable, time[-1])
     final = envelope[-5:].mean()
     final_dbm = 10 * math.log10(final ** 2 / (2 * LOAD_OHM) / 1e-3) if final > 0 else -math.inf
 
