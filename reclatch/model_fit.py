@@ -15,6 +15,9 @@ WINDOW_PERIODS = 8
 # one side only, and the offset is put this far beyond the bound.
 ONE_SIDED_MARGIN_PCT = 10.0
 
+# Decisions needed to fit the detector
+MIN_DECISIONS = 3
+
 # The model's output must hold within this over the last quarter of its trace
 FLAT_DB = 0.05
 
@@ -243,30 +246,34 @@ def detector_offset(von_pct, decisions, threshold_pct):
     return offset, reproduced, one_sided
 
 
-def decisions(traces, vdd, threshold, after):
+def decisions(traces, vdd, threshold, after, least=MIN_DECISIONS):
     """Turn-on voltage at each CAL_CLK rise after `after`, per side, and the decision it led to.
 
     The turn-on voltage is that of the last turn-on before the edge, and the
-    decision is read from det half a clock period after the edge.
+    decision is read from det half a clock period after the edge. An edge with
+    no turn-on in the period before it on either side is left out, since the
+    drain has no turn-on voltage there, and fewer than `least` edges left fail.
     """
     time = traces["time"]
     edges = post.rising_crossings(time, traces["cal_clk"], vdd / 2)
     half = 8 * post.PERIOD_S
     edges = edges[(edges > after) & (edges + half <= time[-1])]
-    if edges.size == 0:
-        raise MeasurementError("no CAL_CLK rise with a decision after the envelope is up")
+    turn_ons = {side: post.turn_ons(traces, side, threshold) for side in "pn"}
+
+    def last_turn_on(side, edge):
+        instants = turn_ons[side][0]
+        before = np.nonzero((instants < edge) & (instants > edge - post.PERIOD_S * 1.5))[0]
+        return before[-1] if before.size else None
+
+    edges = np.array([edge for edge in edges if all(last_turn_on(side, edge) is not None for side in "pn")])
+    if edges.size < least:
+        raise MeasurementError(f"{edges.size} CAL_CLK rises with a turn-on before them, {least} are needed")
     result = {}
     for side in "pn":
-        instants, values = post.turn_ons(traces, side, threshold)
-        von, det = [], []
-        for edge in edges:
-            before = np.nonzero((instants < edge) & (instants > edge - post.PERIOD_S * 1.5))[0]
-            if before.size == 0:
-                raise MeasurementError(f"gate_{side} does not turn on in the period before the clock edge at "
-                                       f"{edge * 1e9:.4g} ns")
-            von.append(100 * values[before[-1]] / vdd)
-            det.append(np.interp(edge + half, time, traces[f"det_{side}"]) > vdd / 2)
-        result[side] = (np.array(von), np.array(det))
+        values = turn_ons[side][1]
+        von = np.array([100 * values[last_turn_on(side, edge)] / vdd for edge in edges])
+        det = np.array([np.interp(edge + half, time, traces[f"det_{side}"]) > vdd / 2 for edge in edges])
+        result[side] = (von, det)
     return edges, result
 
 

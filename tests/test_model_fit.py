@@ -158,10 +158,19 @@ def test_decisions_read_von_before_and_det_after_each_edge():
     assert model_fit.reference_pct(traces, 1.8, edges) == pytest.approx(100 * 8 * 0.01125 / 1.8)
 
 
-def test_decisions_with_no_clock_fail():
+def test_decisions_too_few_fail():
     traces = detector_traces()
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="0 CAL_CLK"):
         model_fit.decisions(traces, 1.8, 0.5, 40e-9)
+
+    # a gate that stops switching leaves those edges out
+    gate = traces["gate_p"].copy()
+    gate[traces["time"] > 12e-9] = 0.0
+    traces.columns["gate_p"] = gate
+    edges, _ = model_fit.decisions(traces, 1.8, 0.5, 2e-9, least=1)
+    assert edges.max() < 12e-9
+    with pytest.raises(MeasurementError, match="3 are needed"):
+        model_fit.decisions(traces, 1.8, 0.5, 2e-9)
 
 
 # Wake time
