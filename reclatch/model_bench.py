@@ -25,6 +25,7 @@ SUPPLY_CODE = 8
 CHECK_RUN_NS = 45
 SUPPLY_RUN_NS = 40
 DECISIONS_AFTER_NS = 20.0
+SETTLE_PERIODS = 3
 WAKE_STOP_NS = 250.0
 
 SPICEINIT = """set num_threads=1
@@ -119,8 +120,30 @@ def fit(bank, steps, supply, vdd, vdd_supply):
     def error_pf(side, code):
         return parameters[f"c0_{side}_pf"] + code * parameters[f"c_step_{side}_pf"] - c_opt
 
-    # Power, supply power and turn-on voltage against the capacitance error
+    # Wake over the whole run: one shape after en, with a final amplitude for
+    # each held code, so that a slow wake is followed past the first hold.
     per_code, intervals = model_fit.code_figures(steps, vdd, STEP_CODES)
+    time = steps["time"]
+    enable = post.first_rise(time, steps["en"], vdd / 2, "en")
+    edges, envelope = post.carrier_envelope(time, steps["out"], enable, time[-1])
+    held = np.rint(np.interp(edges, time, steps["code"])).astype(int)
+    keep = np.ones(envelope.size, dtype=bool)
+    for index in range(envelope.size):
+        recent = held[max(0, index - SETTLE_PERIODS):index + 2]
+        keep[index] = np.all(recent == held[index]) and held[index] in STEP_CODES
+    labels = np.array([STEP_CODES.index(code) for code in held[:-1][keep]])
+    centres_ns = ((edges[:-1] + edges[1:]) / 2 - enable)[keep] * 1e9
+    (parameters["delay_ns"], parameters["tau_bias_ns"], parameters["tau_env_ns"],
+     parameters["env_bias_exponent"], finals) = model_fit.fit_wake(centres_ns, envelope[keep], labels)
+    shape = model_fit.wake_shape(centres_ns, parameters["delay_ns"], parameters["tau_bias_ns"],
+                                 parameters["tau_env_ns"], parameters["env_bias_exponent"])
+    figures["wake_fit_rms"] = float(np.sqrt(np.mean((finals[labels] * shape - envelope[keep]) ** 2))
+                                    / np.mean(finals))
+    window_pout = {code: per_code[code]["pout_mw"] for code in STEP_CODES}
+    for label, code in enumerate(STEP_CODES):
+        per_code[code]["pout_mw"] = finals[label] ** 2 / (2 * post.LOAD_OHM) * 1e3
+
+    # Power, supply power and turn-on voltage against the capacitance error
     mean_error = np.array([(error_pf("p", code) + error_pf("n", code)) / 2 for code in STEP_CODES])
     losses = np.array([model_fit.loss_db(per_code[code]["pout_mw"], vdd, r_load) for code in STEP_CODES])
     feed_losses = np.array([model_fit.loss_db(per_code[code]["feed_mw"], vdd, r_load) for code in STEP_CODES])
@@ -146,7 +169,8 @@ def fit(bank, steps, supply, vdd, vdd_supply):
     figures["pout_fit_rms_db"] = float(np.sqrt(np.mean((loss_at("", mean_error) - losses) ** 2)))
     figures["von_fit_rms_pct"] = float(np.sqrt(np.mean((von_at(np.array(von_error)) - np.array(von)) ** 2)))
     for code in STEP_CODES:
-        figures[f"spice_pout_code{code}_dbm"] = 10 * math.log10(per_code[code]["pout_mw"])
+        figures[f"final_pout_code{code}_dbm"] = 10 * math.log10(per_code[code]["pout_mw"])
+        figures[f"window_pout_code{code}_dbm"] = 10 * math.log10(window_pout[code])
         figures[f"spice_von_code{code}_pct"] = max(per_code[code]["von_p_pct"], per_code[code]["von_n_pct"],
                                                    key=abs)
 
@@ -169,7 +193,6 @@ def fit(bank, steps, supply, vdd, vdd_supply):
     figures["spice_pout_vdd_other_dbm"] = 10 * math.log10(other["pout_mw"])
 
     # Drain settling after the step from code 0 to 15
-    time = steps["time"]
     step_at = intervals[STEP_CODES[0]][1]
     step_end = intervals[STEP_CODES[1]][1]
     samples_ns, samples, befores, afters = [], [], [], []
@@ -182,17 +205,6 @@ def fit(bank, steps, supply, vdd, vdd_supply):
         samples.append((100 * values[chosen] / vdd - after) / (before - after))
     parameters["tau_drain_ns"] = model_fit.first_order_tau(np.concatenate(samples_ns), np.concatenate(samples),
                                                            1.0, 0.0)
-
-    # Wake: the envelope at code 0 against its value at the end of the hold
-    enable = post.first_rise(time, steps["en"], vdd / 2, "en")
-    edges, envelope = post.carrier_envelope(time, steps["out"], enable, step_at)
-    final = envelope[-model_fit.WINDOW_PERIODS:].mean()
-    centres_ns = ((edges[:-1] + edges[1:]) / 2 - enable) * 1e9
-    (parameters["delay_ns"], parameters["tau_bias_ns"], parameters["tau_env_ns"],
-     parameters["env_bias_exponent"]) = model_fit.fit_wake(centres_ns, envelope / final)
-    shape = model_fit.wake_shape(centres_ns, parameters["delay_ns"], parameters["tau_bias_ns"],
-                                 parameters["tau_env_ns"], parameters["env_bias_exponent"])
-    figures["wake_fit_rms"] = float(np.sqrt(np.mean((shape - envelope / final) ** 2)))
 
     # Detector: the reference at the decisions and each side's offset from them
     threshold = post.switch_threshold(steps)

@@ -173,21 +173,31 @@ def wake_shape(time_ns, delay_ns, tau_bias_ns, tau_env_ns, exponent, step_ns=0.0
     return np.interp(time_ns, grid, amplitude)
 
 
-def fit_wake(time_ns, amplitude, delays=None, tau_biases=None, tau_envs=None, exponents=None):
-    """delay, tau_bias, tau_env and exponent of wake_shape for a normalised amplitude, by least squares."""
+def fit_wake(time_ns, amplitude, segments=None, delays=None, tau_biases=None, tau_envs=None, exponents=None):
+    """Wake of the envelope by least squares: amplitude = scale[segment] * wake_shape(time).
+
+    segments labels each sample with the code held (0 to n-1), and each
+    segment gets its own final amplitude, so a run that steps the code after
+    the wake still shows the tail of a slow wake. Returns delay, tau_bias,
+    tau_env, exponent and the final amplitude of each segment.
+    """
     time_ns = np.asarray(time_ns, dtype=float)
     amplitude = np.asarray(amplitude, dtype=float)
-    if time_ns.size < 5:
-        raise MeasurementError("fewer than five envelope samples after en")
-    delays = np.arange(0.0, 12.0, 0.1) if delays is None else np.asarray(delays)
-    tau_biases = np.geomspace(0.3, 20.0, 28) if tau_biases is None else np.asarray(tau_biases)
+    segments = np.zeros(time_ns.size, dtype=int) if segments is None else np.asarray(segments, dtype=int)
+    if time_ns.size < 5 or segments.size != time_ns.size:
+        raise MeasurementError("fewer than five envelope samples after en, or unlabelled samples")
+    labels = np.unique(segments)
+    if labels.tolist() != list(range(labels.size)):
+        raise MeasurementError("segments must be labelled 0 to n-1")
+    delays = np.arange(0.0, 15.0, 0.1) if delays is None else np.asarray(delays)
+    tau_biases = np.geomspace(0.3, 100.0, 36) if tau_biases is None else np.asarray(tau_biases)
     tau_envs = np.geomspace(0.1, 10.0, 20) if tau_envs is None else np.asarray(tau_envs)
     exponents = np.array([0.15, 0.2, 0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.0]) if exponents is None else np.asarray(exponents)
 
-    # Shapes from time zero on a fine grid, all parameter sets at once, then
+    # Shapes from time zero on a grid, all parameter sets at once, then
     # shifted by each delay.
-    step = 0.02
-    grid = np.arange(0.0, time_ns.max() + step, step)
+    step = 0.05
+    grid = np.arange(0.0, time_ns.max() + 2 * step, step)
     tb, te, ex = np.meshgrid(tau_biases, tau_envs, exponents, indexing="ij")
     tb, te, ex = tb.ravel(), te.ravel(), ex.ravel()
     decay = np.exp(-step / te)
@@ -198,6 +208,8 @@ def fit_wake(time_ns, amplitude, delays=None, tau_biases=None, tau_envs=None, ex
         level = target + (level - target) * decay
         shapes[:, index] = level
 
+    # The scale of each segment is solved in closed form for every shape.
+    masks = [segments == label for label in labels]
     best = (math.inf, None)
     for delay in delays:
         shifted = time_ns - delay
@@ -208,10 +220,18 @@ def fit_wake(time_ns, amplitude, delays=None, tau_biases=None, tau_envs=None, ex
             low = np.minimum(np.floor(position).astype(int), grid.size - 2)
             share = position - low
             model[:, inside] = shapes[:, low] * (1 - share) + shapes[:, low + 1] * share
-        error = ((model - amplitude[None, :]) ** 2).sum(axis=1)
+        error = np.zeros(tb.size)
+        scales = np.zeros((tb.size, labels.size))
+        for label, mask in zip(labels, masks):
+            part = model[:, mask]
+            energy = (part ** 2).sum(axis=1)
+            scale = np.where(energy > 0, (part * amplitude[mask]).sum(axis=1) / np.where(energy > 0, energy, 1), 0.0)
+            scales[:, label] = scale
+            error += ((part * scale[:, None] - amplitude[None, mask]) ** 2).sum(axis=1)
         index = int(np.argmin(error))
         if error[index] < best[0]:
-            best = (error[index], (float(delay), float(tb[index]), float(te[index]), float(ex[index])))
+            best = (error[index], (float(delay), float(tb[index]), float(te[index]), float(ex[index]),
+                                   scales[index].copy()))
     return best[1]
 
 

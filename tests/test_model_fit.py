@@ -92,18 +92,42 @@ def test_first_order_tau():
         model_fit.first_order_tau(time_ns, values, 100, 100)
 
 
+GRIDS = dict(delays=np.arange(0, 8, 0.5), tau_biases=[2.0, 6.0, 12.0, 40.0], tau_envs=[0.3, 1.0, 3.0],
+             exponents=[0.5, 1.0, 2.0])
+
+
 def test_wake_fit_recovers_its_own_shape():
     time_ns = np.arange(0.2, 35, 0.41)
-    amplitude = model_fit.wake_shape(time_ns, 4.0, 6.0, 1.0, 0.5)
-    assert amplitude[0] == 0 and amplitude[-1] == pytest.approx(1, abs=0.02)
-    found = model_fit.fit_wake(time_ns, amplitude, delays=np.arange(0, 8, 0.5), tau_biases=[2.0, 6.0, 12.0],
-                               tau_envs=[0.3, 1.0, 3.0], exponents=[0.5, 1.0, 2.0])
-    assert found == pytest.approx((4.0, 6.0, 1.0, 0.5), rel=1e-6)
+    amplitude = 2.5 * model_fit.wake_shape(time_ns, 4.0, 6.0, 1.0, 0.5)
+    assert amplitude[0] == 0 and amplitude[-1] == pytest.approx(2.5, rel=0.02)
+    *found, scales = model_fit.fit_wake(time_ns, amplitude, **GRIDS)
+    assert found == pytest.approx([4.0, 6.0, 1.0, 0.5], rel=1e-6)
+    assert scales == pytest.approx([2.5], rel=1e-3)
     # a slower bias is told from a longer delay
     amplitude = model_fit.wake_shape(time_ns, 2.0, 12.0, 0.3, 1.0)
-    found = model_fit.fit_wake(time_ns, amplitude, delays=np.arange(0, 8, 0.5), tau_biases=[2.0, 6.0, 12.0],
-                               tau_envs=[0.3, 1.0, 3.0], exponents=[0.5, 1.0, 2.0])
-    assert found == pytest.approx((2.0, 12.0, 0.3, 1.0), rel=1e-6)
+    *found, _ = model_fit.fit_wake(time_ns, amplitude, **GRIDS)
+    assert found == pytest.approx([2.0, 12.0, 0.3, 1.0], rel=1e-6)
+
+
+def test_wake_fit_follows_a_slow_wake_across_code_steps():
+    # The wake is still rising when the code steps at 30 and 40 ns; each held
+    # code has its own final amplitude.
+    time_ns = np.arange(0.2, 55, 0.41)
+    segments = np.searchsorted([30.0, 40.0], time_ns, side="right")
+    finals = np.array([1.0, 1.3, 1.15])
+    amplitude = finals[segments] * model_fit.wake_shape(time_ns, 3.0, 40.0, 1.0, 1.0)
+    assert amplitude[segments == 0][-1] < 0.6
+    *found, scales = model_fit.fit_wake(time_ns, amplitude, segments, **GRIDS)
+    assert found == pytest.approx([3.0, 40.0, 1.0, 1.0], rel=1e-6)
+    assert scales == pytest.approx(finals, rel=1e-3)
+
+
+def test_wake_fit_bad_labels_fail():
+    time_ns = np.arange(0.2, 10, 0.41)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_wake(time_ns, np.ones(time_ns.size), np.full(time_ns.size, 1), **GRIDS)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_wake(time_ns[:3], np.ones(3), **GRIDS)
 
 
 # Detector
