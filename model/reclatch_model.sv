@@ -17,54 +17,57 @@ module reclatch_model (
   // supply, set by the bench
   real vdd = 1.8;
 
+  // The defaults are the model bench's fit at the typical corner on the drawn
+  // core, rounded, so the model runs without a file.
+
   // Class-E set
   real f0_ghz = 2.44;
-  real r_load_ohm = 62.0;
-  real c_opt_pf = 0.72;
+  real r_load_ohm = 62.2;
+  real c_opt_pf = 0.718;
 
   // drain capacitance per side, C(code) = c0 + code * c_step
-  real c0_p_pf = 0.60;
-  real c0_n_pf = 0.60;
-  real c_step_p_pf = 0.017;
-  real c_step_n_pf = 0.017;
+  real c0_p_pf = 0.473;
+  real c0_n_pf = 0.473;
+  real c_step_p_pf = 0.0122;
+  real c_step_n_pf = 0.0122;
 
   // Losses against the ideal 1.365 VDD^2 / R a side: a fixed part at the
   // fit's supply, a slope with supply, and a quadratic in the capacitance
   // error of each side.
-  real loss_db = 1.5;
+  real loss_db = 7.71;
   real vdd_fit = 1.8;
-  real loss_vdd_db_per_v = 0.0;
-  real loss_c1_db_per_pf = 0.0;
-  real loss_c2_db_per_pf2 = 0.0;
+  real loss_vdd_db_per_v = -2.25;
+  real loss_c1_db_per_pf = 1.57;
+  real loss_c2_db_per_pf2 = 21.2;
 
   // Supply power: the drain feeds follow the same Class-E scaling with their
   // own fitted losses, and the driver and bias scale as a power of the supply.
-  real feed_loss_db = 0.0;
-  real feed_loss_vdd_db_per_v = 0.0;
-  real feed_loss_c1_db_per_pf = 0.0;
-  real feed_loss_c2_db_per_pf2 = 0.0;
-  real driver_mw = 150.0;
-  real driver_vdd_exponent = 2.0;
+  real feed_loss_db = 3.24;
+  real feed_loss_vdd_db_per_v = -1.16;
+  real feed_loss_c1_db_per_pf = 3.71;
+  real feed_loss_c2_db_per_pf2 = 13.7;
+  real driver_mw = 183.0;
+  real driver_vdd_exponent = 2.83;
   real drive_mw = 1.0;
 
   // Turn-on voltage against the capacitance error, quadratic. The slope may
   // have either sign, since it depends on how hard the switch is driven.
-  real von_opt_pct = 0.0;
-  real von_slope_pct_per_pf = -200.0;
-  real von_curve_pct_per_pf2 = 0.0;
-  real von_vdd_pct_per_v = 0.0;
+  real von_opt_pct = 95.1;
+  real von_slope_pct_per_pf = 84.2;
+  real von_curve_pct_per_pf2 = 587.0;
+  real von_vdd_pct_per_v = 0.22;
 
   // time constants
-  real tau_drain_ns = 2.0;
-  real delay_ns = 1.0;
-  real tau_bias_ns = 3.0;
-  real tau_env_ns = 3.0;
-  real env_bias_exponent = 1.0;
+  real tau_drain_ns = 1.06;
+  real delay_ns = 9.9;
+  real tau_bias_ns = 8.3;
+  real tau_env_ns = 1.13;
+  real env_bias_exponent = 0.2;
 
   // detector, referred to the drain
-  real threshold_pct = 4.0;
-  real offset_p_pct = 0.0;
-  real offset_n_pct = 0.0;
+  real threshold_pct = 2.77;
+  real offset_p_pct = 79.4;
+  real offset_n_pct = 79.3;
 
   // state and outputs
   real time_step_ns = 0.01;

@@ -83,8 +83,11 @@ def test_default_model_runs_without_a_file(tmp_path):
     path = tmp_path / "empty.txt"
     path.write_text("# nothing set\n\n")
     printed, trace = model_bench.run_model(tmp_path, path, stop_ns=200)
-    assert printed["c_opt_pf"] == pytest.approx(0.685 / (2 * math.pi * 2.44e9 * 62) * 1e12, rel=1e-4)
+    assert printed["c_opt_pf"] == pytest.approx(0.685 / (2 * math.pi * 2.44e9 * 62.2) * 1e12, rel=1e-4)
     assert np.all(np.isfinite(trace["pout_dbm"]))
+
+    # the defaults are the typical corner's fit, whose search ends at code 0
+    assert (printed["code_p"], printed["code_n"]) == (0, 0)
 
 
 @pytest.mark.parametrize("text, says", [
