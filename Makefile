@@ -9,6 +9,7 @@ all: cosim layout
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
 
 # pytest, the logic self-check, then every sign-off configuration
 test: all pytest logic-selfcheck signoff
