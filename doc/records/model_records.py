@@ -63,7 +63,7 @@ def main():
                 von_rows.append((corner, int(row[0]), row[1], row[2], row[3], row[6], row[7]))
             printed, trace = model_bench.run_model(work, path.resolve(), trace_name="wake.txt")
             wake = model_fit.wake_time(trace["time_ns"], trace["pout_dbm"], printed["en_ns"])
-            keep = (np.arange(trace["time_ns"].size) % 10) == 0
+            keep = ((np.arange(trace["time_ns"].size) % 20) == 0) & (trace["time_ns"] <= printed["en_ns"] + 150)
             for index in np.nonzero(keep)[0]:
                 wake_rows.append((corner, trace["time_ns"][index] - printed["en_ns"], trace["pout_dbm"][index],
                                   int(trace["code_p"][index]), int(trace["code_n"][index]),
