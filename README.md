@@ -57,6 +57,15 @@ The project's own rows from the same run:
 | sample_error | at most 5% | 146 | 149 | 137 | 123 | no |
 | von_bracket | 1 | 0 | 0 | 0 | 0 | no |
 
+The model rows come from the model bench, which the CI run above did not include yet. Figures are from `make model-params` at commit 717662a (one `signoff sim` run a corner, drawn core extracted):
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Met |
+|---|---|---|---|---|---|---|---|
+| wake_with_search (model) | at most 150 ns | 15.5 | 25.5 | 24.1 | 10.4 | model | yes |
+| model_agreement | at most 1 dB | 0.02 | 0.11 | 0.00 | 0.04 | model | yes |
+
+The model's search picks codes 0 and 0 at tt, ss_hot and ff_cold and 15 and 15 at ss_cold, as the transistor runs do. The bench took 231 to 254 s of ngspice CPU time a corner and about 3 minutes of wall time.
+
 The gate edges are 74 to 83 ps (20 to 80%), the drain peaks at 3.2 V (ss_hot) to 5.6 V (ff_cold), and the driver takes 184 mW at tt. The turn-on voltage falls as the bank grows, from 105 to 116% of the supply at code 0 to 89 to 95% at code 15, so the range does not bracket zero and the search ends at one end. The drawn core passes DRC (KLayout and Magic), LVS and extraction, measures 87,946 um2, and the planted layout fault is caught. Everything not met is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Sign-off
@@ -81,6 +90,9 @@ The machine must have ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLay
 | `make test` | the pytest suite, the logic self-check and `signoff run` on both configurations |
 | `make layout-png` | remakes `doc/pa_core_layout.png` after a layout change |
 | `make crossings` | each bench at the crossings of the ranges that the corners leave out, outside CI |
+| `make model` | runs the model bench at typical |
+| `make model-params` | runs the model bench at each corner and copies the fitted parameter files into `doc/records/params/`, outside CI |
+| `make model-records` | remakes the model's records in `doc/records/` from those files (needs matplotlib) |
 
 CI runs `.ci/run`, which installs what it needs, runs `make test` and prints `signoff/pending`.
 
@@ -95,6 +107,7 @@ CI runs `.ci/run`, which installs what it needs, runs `make test` and prints `si
 | pd | `benches/pd.sp` | a 20 ns burst, then EN low with carrier, clock and reference running, 140 ns |
 | match | `benches/match.sp` | AC run of the balun-match alone into 50 ohm |
 | core | `benches/core.sp` | the core alone at code 8 with its spirals, balun-match, bias cell and samplers, 25 ns |
+| model | `python3 -m reclatch.model_bench` | block decks of `benches/model/` at the corner, the fit, the real-number model with the search logic in Icarus, and the whole circuit at the codes the model picked (`doc/model.md`) |
 
 The figures are computed by `reclatch/post.py` from the traces each deck writes. Turn-on is read where a switch gate rises through the switch threshold, which the deck finds from a bench-only copy of one switch finger. `benches/records/` keeps the sweeps that chose the switch width and the balun-match, and `benches/blocks/` the comparator's and sampler's own benches.
 
@@ -110,13 +123,14 @@ Each run is single-threaded. In the clean-clone CI run of dd1e743, with eight ru
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one block a file: latch driver, switch pair, shunt bank, ZVS sampler, comparator, bias cell, core, top level |
+| `circuits/` | one block a file: latch driver, switch pair, shunt bank, ZVS sampler, comparator, bias cell, core, top level, and the planted circuit fault |
 | `models/` | the lumped spiral and balun-match outside the drawn core |
 | `layout/` | the core's drawing script, its device cells, the finger merge and the planted layout fault |
 | `rtl/` | the search logic and its Icarus self-check |
+| `model/` | the real-number model and its Icarus benches |
 | `cosim/` | the d_cosim wrapper and a smoke deck |
-| `benches/` | the sign-off benches, `benches/blocks/` for block benches, `benches/records/` for design sweeps, `benches/crossings/` for the crossing corners |
-| `reclatch/` | the measurement code |
+| `benches/` | the sign-off benches, `benches/blocks/` for block benches, `benches/records/` for design sweeps, `benches/crossings/` for the crossing corners, `benches/model/` for the model bench's block decks |
+| `reclatch/` | the measurement code, and the model's fit and bench |
 | `tests/` | its pytest suite and test inputs |
 | `signoff/` | the configurations, the balun-match rows they share (`signoff/rows/`), the locked rows and the open list |
-| `doc/` | the design review, the design notes and the layout picture |
+| `doc/` | the design review, the design notes, the model's description, the layout picture, and the model's records (`doc/records/`) |
