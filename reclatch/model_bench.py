@@ -1,8 +1,4 @@
-"""The model bench: block runs at the corner, the fit, the model with the search, and one check run.
-
-Run by signoff as a command bench from the project's root, with SIGNOFF_DIR,
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
-"""
+"""Command bench of the real-number model, run by signoff at each corner."""
 
 import math
 import os
