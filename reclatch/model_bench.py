@@ -222,6 +222,12 @@ def fit(bank, steps, supply, vdd, vdd_supply):
 
 # Model with the search
 
+def settle_stop_ns(parameters):
+    """Length of a model run that lets the slowest fitted time constant settle well inside it."""
+    slowest = max(parameters["tau_bias_ns"], parameters["tau_env_ns"], parameters["tau_drain_ns"])
+    return max(WAKE_STOP_NS, 100.0 + parameters["delay_ns"] + 20 * slowest)
+
+
 def run_model(directory, parameters_path, vdd=None, stop_ns=WAKE_STOP_NS, trace_name="wake.txt"):
     """Run the model with the search logic in Icarus; return its printed figures and trace."""
     directory.mkdir(parents=True, exist_ok=True)
@@ -283,7 +289,7 @@ def main():
             "from block runs of the transistor circuit (drawn core extracted). Generated file."])
 
         # model with the search
-        printed, trace = run_model(directory / "wake", parameters_path)
+        printed, trace = run_model(directory / "wake", parameters_path, stop_ns=settle_stop_ns(parameters))
         wake_ns = model_fit.wake_time(trace["time_ns"], trace["pout_dbm"], printed["en_ns"])
         code_p, code_n = int(printed["code_p"]), int(printed["code_n"])
 

@@ -190,7 +190,7 @@ def fit_wake(time_ns, amplitude, segments=None, delays=None, tau_biases=None, ta
     if labels.tolist() != list(range(labels.size)):
         raise MeasurementError("segments must be labelled 0 to n-1")
     delays = np.arange(0.0, 15.0, 0.1) if delays is None else np.asarray(delays)
-    tau_biases = np.geomspace(0.3, 100.0, 36) if tau_biases is None else np.asarray(tau_biases)
+    tau_biases = np.geomspace(0.3, 300.0, 42) if tau_biases is None else np.asarray(tau_biases)
     tau_envs = np.geomspace(0.1, 10.0, 20) if tau_envs is None else np.asarray(tau_envs)
     exponents = np.array([0.15, 0.2, 0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.0]) if exponents is None else np.asarray(exponents)
 

@@ -111,3 +111,13 @@ def test_every_fitted_parameter_is_known_to_the_model():
     source = (Path(model_bench.ROOT) / "model" / "reclatch_model.sv").read_text()
     for name in model_fit.PARAMETERS:
         assert f'name == "{name}"' in source, name
+
+
+def test_slow_wake_runs_long_enough_to_settle(tmp_path):
+    slow = dict(KNOWN, tau_bias_ns=150.0)
+    path = tmp_path / "slow.txt"
+    model_fit.write_parameters(path, slow)
+    stop_ns = model_bench.settle_stop_ns(slow)
+    assert stop_ns > 3000
+    printed, trace = model_bench.run_model(tmp_path, path, stop_ns=stop_ns)
+    assert model_fit.wake_time(trace["time_ns"], trace["pout_dbm"], printed["en_ns"]) > 150

@@ -55,13 +55,15 @@ def main():
             corner = path.stem
             parameters = model_fit.read_parameters(path)
             for vdd in SUPPLIES:
-                printed, trace = model_bench.run_model(work, path.resolve(), vdd=float(vdd), trace_name="supply.txt")
+                printed, trace = model_bench.run_model(work, path.resolve(), vdd=float(vdd), trace_name="supply.txt",
+                                                       stop_ns=model_bench.settle_stop_ns(parameters))
                 wake = model_fit.wake_time(trace["time_ns"], trace["pout_dbm"], printed["en_ns"])
                 supply_rows.append((corner, vdd, int(printed["code_p"]), int(printed["code_n"]), printed["pout_dbm"],
                                     printed["pdc_mw"], printed["pae_pct"], wake))
             for row in run_sweep(work, path.resolve()):
                 von_rows.append((corner, int(row[0]), row[1], row[2], row[3], row[6], row[7]))
-            printed, trace = model_bench.run_model(work, path.resolve(), trace_name="wake.txt")
+            printed, trace = model_bench.run_model(work, path.resolve(), trace_name="wake.txt",
+                                                   stop_ns=model_bench.settle_stop_ns(parameters))
             wake = model_fit.wake_time(trace["time_ns"], trace["pout_dbm"], printed["en_ns"])
             keep = ((np.arange(trace["time_ns"].size) % 20) == 0) & (trace["time_ns"] <= printed["en_ns"] + 150)
             for index in np.nonzero(keep)[0]:
