@@ -57,14 +57,14 @@ The project's own rows from the same run:
 | sample_error | at most 5% | 146 | 149 | 137 | 123 | no |
 | von_bracket | 1 | 0 | 0 | 0 | 0 | no |
 
-The model rows come from the model bench, which the CI run above did not include yet. Figures are from `make model-params` at commit 717662a (one `signoff sim` run a corner, drawn core extracted):
+The model rows come from the model bench, which the CI run above did not include yet. Figures are from `make model-params` at commit 3114a0f (one `signoff sim` run a corner, drawn core extracted):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Met |
 |---|---|---|---|---|---|---|---|
-| wake_with_search (model) | at most 150 ns | 15.5 | 25.5 | 24.1 | 10.4 | model | yes |
-| model_agreement | at most 1 dB | 0.02 | 0.11 | 0.00 | 0.04 | model | yes |
+| wake_with_search (model) | at most 150 ns | 15.8 | 26.2 | 24.7 | 10.2 | model | yes |
+| model_agreement | at most 1 dB | 0.02 | 0.13 | 0.08 | 0.08 | model | yes |
 
-The model's search picks codes 0 and 0 at tt, ss_hot and ff_cold and 15 and 15 at ss_cold, as the transistor runs do. The bench took 231 to 254 s of ngspice CPU time a corner and about 3 minutes of wall time.
+The model's search picks codes 0 and 0 at tt, ss_hot and ff_cold and 15 and 15 at ss_cold, as the transistor runs do. The bench took 230 to 250 s of ngspice CPU time a corner with the machine otherwise quiet (run of 717662a), and 300 to 390 s in the run above, which shared the machine with a sign-off run.
 
 The gate edges are 74 to 83 ps (20 to 80%), the drain peaks at 3.2 V (ss_hot) to 5.6 V (ff_cold), and the driver takes 184 mW at tt. The turn-on voltage falls as the bank grows, from 105 to 116% of the supply at code 0 to 89 to 95% at code 15, so the range does not bracket zero and the search ends at one end. The drawn core passes DRC (KLayout and Magic), LVS and extraction, measures 87,946 um2, and the planted layout fault is caught. Everything not met is listed with its reason in `signoff/pending`, which CI prints.
 

@@ -299,11 +299,11 @@ In the sweep at tt (schematic) the turn-on voltage falls as the bank grows, from
 
 ## Real-number model
 
-The model and its bench are described in `doc/model.md`. Figures in this section come from the model bench at each corner (`make model-params` at commit 717662a, drawn core extracted, samplers, comparators and bias cell schematic) unless another run is named.
+The model and its bench are described in `doc/model.md`. Figures in this section come from the model bench at each corner (`make model-params` at commit 3114a0f, drawn core extracted, samplers, comparators and bias cell schematic) unless another run is named.
 
 ### Search moves the code away from zero-voltage switching
 
-The search clears a bit when det reads high, that is when the drain was above the threshold at turn-on. That converges only if the turn-on voltage rises with the code, as it did on the first cut's lattice (see "Balun-match loaded drain P"). On the second cut it falls as the bank grows at every corner, as a Class-E drain does while its shunt capacitance is below the optimum: the steps run gives 109.8% of the supply at code 0 and 92.2% at code 15 at tt, and 115.6% and 92.2% at ff_cold. A drain read as too high therefore takes the code down, away from the optimum, and the search ends at code 0 wherever the detector reads high (tt, ss_hot, ff_cold). At ss_cold it ends at code 15 only because the detector reads low there once the wake is over (next entry). With the decision inverted in a copy of the logic outside the project, the model's search ended at code 15 at tt, ss_hot and ff_cold, with 0.8 to 0.9 dB more output (13.8, 9.3 and 16.8 dBm) and the turn-on voltage at 92 to 96% instead of 106 to 115%, and at code 0 at ss_cold. The fix is to keep a bit when det reads high (or to swap the comparator's inputs), together with a detector whose held value follows the drain. Neither was made here, so this is open.
+The search clears a bit when det reads high, that is when the drain was above the threshold at turn-on. That converges only if the turn-on voltage rises with the code, as it did on the first cut's lattice (see "Balun-match loaded drain P"). On the second cut it falls as the bank grows at every corner, as a Class-E drain does while its shunt capacitance is below the optimum: the steps run gives 109.8% of the supply at code 0 and 92.2% at code 15 at tt, and 115.6% and 92.2% at ff_cold. A drain read as too high therefore takes the code down, away from the optimum, and the search ends at code 0 wherever the detector reads high (tt, ss_hot, ff_cold). At ss_cold it ends at code 15 only because the detector reads low there once the wake is over (next entry). With the decision inverted in a copy of the logic outside the project, the model's search ended at code 15 at tt, ss_hot and ff_cold, with 0.8 to 0.9 dB more output (13.8, 9.3 and 16.8 dBm, with the parameters of commit 717662a) and the turn-on voltage at 92 to 96% instead of 106 to 115%, and at code 0 at ss_cold. The fix is to keep a bit when det reads high (or to swap the comparator's inputs), together with a detector whose held value follows the drain. Neither was made here, so this is open.
 
 ### Detector decisions follow neither the held value nor the reference
 
@@ -311,4 +311,4 @@ In the steps run at tt, from 20 ns after en on, the held value on side P just be
 
 ### Output still rising at the end of the first hold
 
-The first fit took each code's output from the last eight periods of its hold. At the end of the 35 ns hold at code 0 the output was still 0.1 dB (tt) to 0.4 dB (ss_hot) below the value that it reaches later, because of the slow tail of the wake. The wake is now fitted over the whole run with one shape after en and a final amplitude for each held code, and the model then agrees with the check run at the picked codes within 0.11 dB at every corner.
+The first fit took each code's output from the last eight periods of its hold. At the end of the 35 ns hold at code 0 the output was still 0.1 dB (tt) to 0.4 dB (ss_hot) below the value that it reaches later, because of the slow tail of the wake. The wake is now fitted over the whole run with one shape after en and a final amplitude for each held code, and the model then agrees with the check run at the picked codes within 0.14 dB at every corner.

@@ -1,6 +1,6 @@
 # Records of the real-number model
 
-These records come from the real-number model (`model/reclatch_model.sv`), not from transistor runs. Its parameters were fitted at each corner by the model bench on the second cut, with the core extracted and the samplers, comparators and bias cell as schematic. The parameter files in `params/` were written by `make model-params` at commit 717662a (one `signoff sim ... model` run a corner), and every file here was then made from them by `make model-records`, which runs `model_records.py` beside this page. All of them are generated files.
+These records come from the real-number model (`model/reclatch_model.sv`), not from transistor runs. Its parameters were fitted at each corner by the model bench on the second cut, with the core extracted and the samplers, comparators and bias cell as schematic. The parameter files in `params/` were written by `make model-params` at commit 3114a0f (one `signoff sim ... model` run a corner), and every file here was then made from them by `make model-records`, which runs `model_records.py` beside this page. All of them are generated files.
 
 | File | Contents |
 |---|---|
@@ -14,12 +14,12 @@ These records come from the real-number model (`model/reclatch_model.sv`), not f
 
 | Corner | Supply (V) | Codes picked | Pout (dBm) | PAE (%) | Search done (ns) | Wake with search (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1.80 | 0, 0 | 12.9 | 7.4 | 78.3 | 15.5 |
-| ss_cold | 1.62 | 15, 15 | 13.8 | 12.4 | 78.3 | 25.5 |
-| ss_hot | 1.62 | 0, 0 | 8.4 | 3.9 | 78.3 | 24.1 |
-| ff_cold | 1.98 | 0, 0 | 16.0 | 10.1 | 78.3 | 10.4 |
+| tt | 1.80 | 0, 0 | 13.0 | 7.5 | 78.3 | 15.8 |
+| ss_cold | 1.62 | 15, 15 | 13.8 | 12.5 | 78.3 | 26.2 |
+| ss_hot | 1.62 | 0, 0 | 8.5 | 4.0 | 78.3 | 24.7 |
+| ff_cold | 1.98 | 0, 0 | 15.9 | 10.0 | 78.3 | 10.2 |
 
-The wake time is measured from en until the output stays within 1 dB of its final value. The search itself ends 78 ns after en, but its code changes move the output by less than 1 dB at every corner (0.8 dB at most, at ss_hot), so the wake time is the bias and envelope's own.
+The wake time is measured from en until the output stays within 1 dB of its final value. The search itself ends 78 ns after en, but its code changes move the output by less than 1 dB at every corner (0.7 dB at most, at ss_hot), so the wake time is the bias and envelope's own.
 
 ## Output power and efficiency against supply
 
@@ -27,10 +27,10 @@ The wake time is measured from en until the output stays within 1 dB of its fina
 
 | Corner | Pout at 1.62 / 1.80 / 1.98 V (dBm) | PAE at 1.62 / 1.80 / 1.98 V (%) |
 |---|---|---|
-| tt | 11.6 / 12.9 / 14.2 | 7.1 / 7.4 / 7.7 |
-| ss_cold | 13.8 / 15.3 / 16.8 | 12.4 / 13.2 / 14.1 |
-| ss_hot | 8.4 / 10.2 / 12.0 | 3.9 / 4.6 / 5.4 |
-| ff_cold | 13.4 / 14.7 / 16.0 | 9.6 / 9.8 / 10.1 |
+| tt | 11.7 / 13.0 / 14.2 | 7.2 / 7.5 / 7.7 |
+| ss_cold | 13.8 / 15.3 / 16.8 | 12.5 / 13.3 / 14.1 |
+| ss_hot | 8.5 / 10.3 / 12.1 | 4.0 / 4.7 / 5.5 |
+| ff_cold | 13.4 / 14.7 / 15.9 | 9.5 / 9.7 / 10.0 |
 
 The search picks the same codes over the whole supply range at every corner. The supply dependence rests on one transistor run a corner at the other end of the range (1.98 V, or 1.62 V at ff_cold), so the curves are straight lines in loss against supply between the two points and beyond them. The model keeps the corner's process and temperature while the supply moves, so a row such as ss_hot at 1.98 V is a crossing that no corner runs.
 
@@ -51,4 +51,4 @@ The capacitance is the drain's at the carrier in the differential mode with the 
 
 ![Wake with the search](model_wake.png)
 
-Each step after 36 ns is a code change of the search. At tt the codes go 8, 4, 2, 1, 0 on both sides and each step lowers the output by 0.1 to 0.3 dB, 0.66 dB in all.
+Each step after 36 ns is a code change of the search. At tt the codes go 8, 4, 2, 1, 0 on both sides and each step lowers the output by 0.1 to 0.3 dB, 0.62 dB in all.
