@@ -57,7 +57,7 @@ The project's own rows from the same run:
 | sample_error | at most 5% | 146 | 149 | 137 | 123 | no |
 | von_bracket | 1 | 0 | 0 | 0 | 0 | no |
 
-The model rows come from the model bench, which the CI run above did not include yet. Figures are from `make model-params` at commit 3114a0f (one `signoff sim` run a corner, drawn core extracted):
+The model rows come from the model bench, which the CI run above did not include yet. Figures are from `make model-params` at commit a4922e7 (one `signoff sim` run a corner, drawn core extracted):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Met |
 |---|---|---|---|---|---|---|---|

@@ -299,7 +299,7 @@ In the sweep at tt (schematic) the turn-on voltage falls as the bank grows, from
 
 ## Real-number model
 
-The model and its bench are described in `doc/model.md`. Figures in this section come from the model bench at each corner (`make model-params` at commit 3114a0f, drawn core extracted, samplers, comparators and bias cell schematic) unless another run is named.
+The model and its bench are described in `doc/model.md`. Figures in this section come from the model bench at each corner (`make model-params` at commit a4922e7, drawn core extracted, samplers, comparators and bias cell schematic) unless another run is named.
 
 ### Search moves the code away from zero-voltage switching
 

@@ -39,7 +39,7 @@ It then writes `model_params.txt` into its run folder, runs the model with `rtl/
 
 When every decision of a side reads the same way, the decisions bound its comparator offset from one side only, and the offset is put 10% of the supply beyond that bound (the bench prints a note). The comparators' held value on this cut is far from the drain (row sample_error), so the offset is fitted from the decisions themselves rather than from the held value.
 
-The planted fault `vg_sw_header_narrow` (`circuits/faults/`) narrows the enable header of the VG_SW follower from 40 um to 4 um. The fitted wake slows (tau_bias from 8.7 ns to 28 ns at tt, and to the fit's upper limit of 300 ns at both ss corners), and the transistor run at the picked codes is still rising 45 ns after en. In `signoff run signoff/reclatch.toml --only faults` at commit 3114a0f the fault moved model_agreement to 1.3 dB (ff_cold) to 14.5 dB (ss_hot) and was caught at every corner. The model's wake also grew to 45 ns (ff_cold) to 580 ns (ss_hot).
+The planted fault `vg_sw_header_narrow` (`circuits/faults/`) narrows the enable header of the VG_SW follower from 40 um to 4 um. The fitted wake slows (tau_bias from 8.7 ns to 28 ns at tt, and to the fit's upper limit of 300 ns at both ss corners), and the transistor run at the picked codes is still rising 45 ns after en. In `signoff run signoff/reclatch.toml --only faults` at commit a4922e7 the fault moved model_agreement to 1.3 dB (ff_cold) to 14.5 dB (ss_hot) and was caught at every corner. The model's wake also grew to 45 ns (ff_cold) to 580 ns (ss_hot).
 
 ## Records
 

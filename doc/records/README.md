@@ -1,6 +1,6 @@
 # Records of the real-number model
 
-These records come from the real-number model (`model/reclatch_model.sv`), not from transistor runs. Its parameters were fitted at each corner by the model bench on the second cut, with the core extracted and the samplers, comparators and bias cell as schematic. The parameter files in `params/` were written by `make model-params` at commit 3114a0f (one `signoff sim ... model` run a corner), and every file here was then made from them by `make model-records`, which runs `model_records.py` beside this page. All of them are generated files.
+These records come from the real-number model (`model/reclatch_model.sv`), not from transistor runs. Its parameters were fitted at each corner by the model bench on the second cut, with the core extracted and the samplers, comparators and bias cell as schematic. The parameter files in `params/` were written by `make model-params` at commit a4922e7 (one `signoff sim ... model` run a corner), and every file here was then made from them by `make model-records`, which runs `model_records.py` beside this page. All of them are generated files.
 
 | File | Contents |
 |---|---|
