@@ -57,6 +57,15 @@ The project's own rows from the same run:
 | sample_error | at most 5% | 146 | 149 | 137 | 123 | no |
 | von_bracket | 1 | 0 | 0 | 0 | 0 | no |
 
+The model rows come from the model bench, which the CI run above did not include yet. Figures are from `make model-params` at commit a4922e7 (one `signoff sim` run a corner, drawn core extracted):
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Met |
+|---|---|---|---|---|---|---|---|
+| wake_with_search (model) | at most 150 ns | 15.8 | 26.2 | 24.7 | 10.2 | model | yes |
+| model_agreement | at most 1 dB | 0.02 | 0.13 | 0.08 | 0.08 | model | yes |
+
+The model's search picks codes 0 and 0 at tt, ss_hot and ff_cold and 15 and 15 at ss_cold, as the transistor runs do. The bench took 230 to 250 s of ngspice CPU time a corner with the machine otherwise quiet (run of 717662a), and 300 to 390 s in the run above, which shared the machine with a sign-off run.
+
 The gate edges are 74 to 83 ps (20 to 80%), the drain peaks at 3.2 V (ss_hot) to 5.6 V (ff_cold), and the driver takes 184 mW at tt. The turn-on voltage falls as the bank grows, from 105 to 116% of the supply at code 0 to 89 to 95% at code 15, so the range does not bracket zero and the search ends at one end. The drawn core passes DRC (KLayout and Magic), LVS and extraction, measures 87,946 um2, and the planted layout fault is caught. Everything not met is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Ports
@@ -102,6 +111,9 @@ The machine must have ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLay
 | `make crossings` | each bench at the crossings of the ranges that the corners leave out, outside CI |
 | `make logic-selfcheck` | the search logic's bench around the real-number model and its reset test in Icarus |
 | `make flow` | the search logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners |
+| `make model` | runs the model bench at typical |
+| `make model-params` | runs the model bench at each corner and copies the fitted parameter files into `doc/records/params/`, outside CI |
+| `make model-records` | remakes the model's records in `doc/records/` from those files (needs matplotlib) |
 
 CI runs `.ci/run`, which installs what it needs, runs `make test` and prints `signoff/pending`.
 
@@ -118,6 +130,7 @@ CI runs `.ci/run`, which installs what it needs, runs `make test` and prints `si
 | core | `benches/core.sp` | the core alone at code 8 with its spirals, balun-match, bias cell and samplers, 25 ns |
 | logic | `make -s -f mk/logic.mk logic-bench` | the search around the real-number model (searches ending on every code, supply and corner changes, EN and CAL_CLK interrupted, preset, readout) and the reset test, in Icarus |
 | flow | `flow/run.sh` | the stock OpenROAD flow on sky130hd, then timing of the routed block at the slow and fast corners with a 5% derate |
+| model | `python3 -m reclatch.model_bench` | block decks of `benches/model/` at the corner, the fit, the real-number model with the search logic in Icarus, and the whole circuit at the codes the model picked (`doc/model.md`) |
 
 The figures are computed by `reclatch/post.py` from the traces each deck writes. Turn-on is read where a switch gate rises through the switch threshold, which the deck finds from a bench-only copy of one switch finger. `benches/records/` keeps the sweeps that chose the switch width and the balun-match, and `benches/blocks/` the comparator's and sampler's own benches.
 
@@ -133,14 +146,16 @@ Each run is single-threaded. In the clean-clone CI run of dd1e743, with eight ru
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one block a file: latch driver, switch pair, shunt bank, ZVS sampler, comparator, bias cell, core, top level |
+| `circuits/` | one block a file: latch driver, switch pair, shunt bank, ZVS sampler, comparator, bias cell, core, top level, and the planted circuit fault |
 | `models/` | the lumped spiral and balun-match outside the drawn core |
 | `layout/` | the core's drawing script, its device cells, the finger merge and the planted layout fault |
 | `rtl/` | the search logic, its bench around the model, the reset test and the planted logic fault |
 | `flow/` | the OpenROAD flow's script, configuration and constraints |
+| `rtl/` | the search logic and its Icarus self-check |
+| `model/` | the real-number model and its Icarus benches |
 | `cosim/` | the d_cosim wrapper and a smoke deck |
-| `benches/` | the sign-off benches, `benches/blocks/` for block benches, `benches/records/` for design sweeps, `benches/crossings/` for the crossing corners |
-| `reclatch/` | the measurement code |
+| `benches/` | the sign-off benches, `benches/blocks/` for block benches, `benches/records/` for design sweeps, `benches/crossings/` for the crossing corners, `benches/model/` for the model bench's block decks |
+| `reclatch/` | the measurement code, and the model's fit and bench |
 | `tests/` | its pytest suite and test inputs |
 | `signoff/` | the configurations, the balun-match rows they share (`signoff/rows/`), the locked rows and the open list |
-| `doc/` | the design review, the design notes and the layout picture |
+| `doc/` | the design review, the design notes, the model's description, the layout picture, and the model's records (`doc/records/`) |

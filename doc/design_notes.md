@@ -352,3 +352,18 @@ Inside the core, the latch driver loses the cross-pair couplers `xcx_p3`, `xcx_p
 The drawing follows with two cross couplers and six drain resistors a side, and passes DRC and LVS at 80,593 um2. A `signoff run signoff/reclatch.toml --only spec` on the extracted core (no mismatch figures, because two tx samples ran out of time on a loaded machine) gave 15.1 dBm and 12.2% at tt, 14.8 dBm and 15.5% at ss_cold, 11.8 dBm and 8.6% at ss_hot and 17.4 dBm and 14.3% at ff_cold, with the gate 1.24 V (ss_hot) to 1.99 V (ff_cold) above the threshold. `signoff sim signoff/pa_core.toml core` gave 14.8, 14.5, 11.5 and 17.1 dBm for the core alone. The settle time fell to 20.5 ns at ss_hot, off_output is -82 dBm at ff_cold, and the sampling lead is 3.3 to 20.9 ps, so no corner samples late.
 
 The search now ends inside the code range at tt (codes 14 and 14) and ss_hot (12 and 12), so row function_tt is met by its measure (done, codes 1 to 14, at least 10 dBm). This is not a tuned loop. The held sample is still 143 to 165% of the supply away from the drain at turn-on, and the turn-on voltage is above 90% of the supply at every code, so the codes come from the detector's error, not from the drain. The search still ends at code 15 on both sides at ss_cold and ff_cold.
+## Real-number model
+
+The model and its bench are described in `doc/model.md`. Figures in this section come from the model bench at each corner (`make model-params` at commit a4922e7, drawn core extracted, samplers, comparators and bias cell schematic) unless another run is named.
+
+### Search moves the code away from zero-voltage switching
+
+The search clears a bit when det reads high, that is when the drain was above the threshold at turn-on. That converges only if the turn-on voltage rises with the code, as it did on the first cut's lattice (see "Balun-match loaded drain P"). On the second cut it falls as the bank grows at every corner, as a Class-E drain does while its shunt capacitance is below the optimum: the steps run gives 109.8% of the supply at code 0 and 92.2% at code 15 at tt, and 115.6% and 92.2% at ff_cold. A drain read as too high therefore takes the code down, away from the optimum, and the search ends at code 0 wherever the detector reads high (tt, ss_hot, ff_cold). At ss_cold it ends at code 15 only because the detector reads low there once the wake is over (next entry). With the decision inverted in a copy of the logic outside the project, the model's search ended at code 15 at tt, ss_hot and ff_cold, with 0.8 to 0.9 dB more output (13.8, 9.3 and 16.8 dBm, with the parameters of commit 717662a) and the turn-on voltage at 92 to 96% instead of 106 to 115%, and at code 0 at ss_cold. The fix is to keep a bit when det reads high (or to swap the comparator's inputs), together with a detector whose held value follows the drain. Neither was made here, so this is open.
+
+### Detector decisions follow neither the held value nor the reference
+
+In the steps run at tt, from 20 ns after en on, the held value on side P just before each CAL_CLK rise, referred to the drain, was between -7% and +5% of the supply against a reference of 1.2 to 1.9%, so mostly below it, and yet every decision on that side read high (side N held 11 to 24% against 3.6 to 4.3%). The comparator's kick and the transfer's averaging (see "Held value lost in the transfer") leave the held value meaningless at the instant of decision, so the model bench fits each comparator's offset from the decisions themselves. Referred to the drain, the decisions switch near 107% of the supply at ss_cold (high at 108 to 115%, low at 90 to 106%), and read high at every turn-on voltage seen at the other corners (down to 92%). This is the open sample_error item seen from the search.
+
+### Output still rising at the end of the first hold
+
+The first fit took each code's output from the last eight periods of its hold. At the end of the 35 ns hold at code 0 the output was still 0.1 dB (tt) to 0.4 dB (ss_hot) below the value that it reaches later, because of the slow tail of the wake. The wake is now fitted over the whole run with one shape after en and a final amplitude for each held code, and the model then agrees with the check run at the picked codes within 0.14 dB at every corner.
