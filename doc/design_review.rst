@@ -11,7 +11,7 @@ The changes made while building the revision (a limiter ahead of the driver
 pair, a native follower for VG_SW, the sampler's edge from the opposite
 output, a 1/8 divider, the transformer's values, a 700 um switch) had a fresh
 review of their own by calculation (CH1 to CH7), and the changes made after
-that a second one (CH8 to CH11).
+that a second one (CH8 to CH11). M1 was found later by the real-number model.
 
 .. list-table::
    :header-rows: 1
@@ -304,6 +304,20 @@ that a second one (CH8 to CH11).
        now runs a 20 ns burst before EN falls and averages the last 20 ns of
        140, 1.83 uA at ff and 85 C.
      - row powerdown_current
+   * - M1
+     - The search clears a bit when DET reads high, which converges only if
+       the turn-on voltage rises with the code. On the second cut it falls as
+       the bank grows (110% of the supply at code 0, 92% at code 15 at tt), as
+       a Class-E drain does below its optimum shunt capacitance, so a drain
+       read as too high takes the code away from the optimum. Found by the
+       real-number model's search against its fit of the transistor runs.
+     - blocks function, von
+     - Open. Keeping the bit when DET reads high (or swapping the comparator's
+       inputs) is a change of the plan's search, so it waits for its own
+       review and for a detector whose held value follows the drain. The
+       model's search with the decision inverted ended at code 15 with 0.8 to
+       0.9 dB more output.
+     - model bench (codes picked), row function
 
 The first cut's departures from the plan (a 1 mm switch, VG_SW above the
 threshold, a replica without a follower, the 160 ohm lattice and a threshold at

@@ -7,12 +7,12 @@ This is the second cut. The core (driver, switch pair and both banks) is drawn, 
 ```
                  VDD                                          VDD       VDD
                   |                                            |         |
-          spiral || 50 ohm, a side                           spiral    spiral
+          spiral || 67 ohm, a side                           spiral    spiral
                   |                                            |         |
  RF_P --Cin--> limiter --> amplifying  --DRV_P--Cc--> GATE_P --> switch --> DRAIN_P --+--> transformer --> OUT (50 ohm)
  RF_N --Cin--> limiter -->  and cross  --DRV_N--Cc--> GATE_N -->  pair  --> DRAIN_N --+    balun-match
-                              pair       two spirals    ^ Rb                  |    |
-                                         in series      | VG_SW         bank_p  bank_n <-- CODE_P[3:0], CODE_N[3:0]
+                              pair                      ^ Rb, two spirals     |    |
+                                                        | VG_SW in series   bank_p  bank_n <-- CODE_P[3:0], CODE_N[3:0]
  IREF ----> bias cell ----------------------------------+                     |    |
  EN   ---->                                       ZVS samplers (edge from the opposite gate)
                                                        |  hold, reference

@@ -360,6 +360,8 @@ The model and its bench are described in `doc/model.md`. Figures in this section
 
 The search clears a bit when det reads high, that is when the drain was above the threshold at turn-on. That converges only if the turn-on voltage rises with the code, as it did on the first cut's lattice (see "Balun-match loaded drain P"). On the second cut it falls as the bank grows at every corner, as a Class-E drain does while its shunt capacitance is below the optimum: the steps run gives 109.8% of the supply at code 0 and 92.2% at code 15 at tt, and 115.6% and 92.2% at ff_cold. A drain read as too high therefore takes the code down, away from the optimum, and the search ends at code 0 wherever the detector reads high (tt, ss_hot, ff_cold). At ss_cold it ends at code 15 only because the detector reads low there once the wake is over (next entry). With the decision inverted in a copy of the logic outside the project, the model's search ended at code 15 at tt, ss_hot and ff_cold, with 0.8 to 0.9 dB more output (13.8, 9.3 and 16.8 dBm, with the parameters of commit 717662a) and the turn-on voltage at 92 to 96% instead of 106 to 115%, and at code 0 at ss_cold. The fix is to keep a bit when det reads high (or to swap the comparator's inputs), together with a detector whose held value follows the drain. Neither was made here, so this is open.
 
+With the fourth gate drive (model bench over the four corners at commit 1374908) the model's fitted detectors read low at every code, so its search keeps every bit and ends at code 15 on both sides at every corner, within 0.36 dB of the transistor run at those codes. The transistor tx runs end at codes 14 (tt), 12 (ss_hot) and 15 (ss_cold, ff_cold). Neither result is a tuned loop, since the polarity above and the held value (next entry) are both still wrong.
+
 ### Detector decisions follow neither the held value nor the reference
 
 In the steps run at tt, from 20 ns after en on, the held value on side P just before each CAL_CLK rise, referred to the drain, was between -7% and +5% of the supply against a reference of 1.2 to 1.9%, so mostly below it, and yet every decision on that side read high (side N held 11 to 24% against 3.6 to 4.3%). The comparator's kick and the transfer's averaging (see "Held value lost in the transfer") leave the held value meaningless at the instant of decision, so the model bench fits each comparator's offset from the decisions themselves. Referred to the drain, the decisions switch near 107% of the supply at ss_cold (high at 108 to 115%, low at 90 to 106%), and read high at every turn-on voltage seen at the other corners (down to 92%). This is the open sample_error item seen from the search.
