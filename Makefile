@@ -3,7 +3,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all test pytest signoff tx sweep start quiet pd match crossings clean
+.PHONY: all test pytest signoff tx sweep start quiet pd match crossings datasheet clean
 
 all: cosim layout
 
@@ -35,3 +35,10 @@ crossings: all
 
 clean: clean-cosim
 	rm -rf build
+
+# datasheet tables from the last sign-off run, for example
+# make datasheet RUN="the clean-clone CI run of commit abc1234"
+datasheet:
+	python3 -m reclatch.datasheet --run "$(RUN)" \
+	    --models-table build/signoff/reclatch/spec/table.md \
+	    --core-table build/signoff/pa_core/spec/table.md

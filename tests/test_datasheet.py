@@ -48,6 +48,7 @@ def test_worst_corner_and_source(tmp_path):
     assert line_of(text, "wake_with_search").endswith("| 91.5 | ns | ff_cold | model | met |")
     assert line_of(text, "match_loss").endswith("| ss_hot | lumped model | missed |")
     assert line_of(text, "h2").endswith("| met, stretch |")
+    assert line_of(text, "core_area").endswith("| 87946 | um2 | the bounding box of pa_core | drawn layout | measured, stretch |")
 
 
 def test_unknown_status_fails(tmp_path):

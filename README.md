@@ -2,7 +2,7 @@
 
 Reclatch is a 2.44 GHz differential Class-E power amplifier IP on SKY130 for a long-range wireless sensor chip, with a zero-voltage-switching (ZVS) loop on chip. A latch-structured driver (a low-Vt limiter, an amplifying pair and a thick-oxide cross-coupled pair on two spirals) turns the 0 dBm carrier into gate drive for a pair of 600 um thick-oxide switches. A floating-primary transformer matches the drains to 50 ohm. Each drain has a 4-bit binary MIM shunt bank. Just before each turn-on the drain is sampled through a capacitive divider, a StrongARM comparator decides whether it was still above its threshold, and a successive search in SystemVerilog sets that side's bank. The IP runs from one 1.62 to 1.98 V supply over -40 to 85 C.
 
-This is the second cut. The core (driver, switch pair and both banks) is drawn, passes DRC and LVS, and every bench runs on its extraction. The circuit wakes, runs the search and transmits at every corner, but the switch gate rises only 0.9 to 1.5 V above its threshold, so the switches stay resistive, the drains never reach zero at turn-on and the search ends at code 0 or 15. Output power, efficiency, the turn-on voltage and the detector's held value still miss their rows (see the results, `signoff/pending` and `doc/design_notes.md`).
+This is the second cut. The core (driver, switch pair and both banks) is drawn, passes DRC and LVS, and every bench runs on its extraction. The circuit wakes, runs the search and transmits at every corner, and the switch gate now swings 1.2 to 2.0 V above its threshold. The switches still do not pull the drains to zero before they turn on, the detector's held value does not follow the drain, and the search's decision has the wrong sense for this drain (design review M1), so output power, efficiency and the turn-on voltage miss their rows (see the results, `signoff/pending` and `doc/design_notes.md`). The real-number model, the logic's bench, readout and flow, and the datasheet (`doc/datasheet.md`) are built.
 
 ```
                  VDD                                          VDD       VDD
@@ -22,24 +22,37 @@ This is the second cut. The core (driver, switch pair and both banks) is drawn, 
 
 ## Results
 
-Figures from the last clean-clone `.ci/run` (commit e776e44, 15 min 45 s of wall time on 8 cores; an earlier run of commit dd1e743 gave the same figures in 14 min 16 s). The drawn core is simulated extracted (wiring capacitance, fingers merged) inside every top-level bench, while the samplers, comparators and bias cell are schematic, since they are not drawn yet. The match bench is the lumped balun-match alone. The powerdown row is at 85 C as the specification sets it.
+Figures from the last clean-clone `.ci/run` (commit 4e72695, 25 min 58 s of wall time on 8 cores). The drawn core is simulated extracted (wiring capacitance, fingers merged) inside every top-level bench, while the samplers, comparators and bias cell are schematic, since they are not drawn yet. The match bench is the lumped balun-match alone, and the model rows come from the real-number model fitted in the same run. The powerdown row is at 85 C as the specification sets it.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Met |
 |---|---|---|---|---|---|---|---|
-| function | works = 1 | 0 (codes 0, 0) | 0 (15, 15) | 0 (0, 0) | 0 (0, 0) | tx | no |
-| pout_typ, pout | 17 dBm at tt, 15 at every corner | 13.1 | 13.9 | 8.8 | 16.0 | tx | no |
-| pae | at least 20% | 7.6 | 12.4 | 4.3 | 10.2 | tx | no |
-| supply_power_typ | at most 350 mW at tt | 255 | | | | tx | yes |
-| von | at most 15% | 108 | 89 | 103 | 115 | tx | no |
-| von_mismatch | at most 15% over 8 samples | 107.9 to 108.8 | | | | tx | no |
-| h2 (stretch) | at most -30 dBc | -66.6 | -67.6 | -65.2 | -66.4 | tx | yes |
-| von_step | at most 10% | 2.98 | 3.34 | 2.78 | 2.84 | sweep | yes |
+| function_tt, function | works = 1 | 1 (codes 14, 14) | 0 (15, 15) | 1 (12, 12) | 0 (15, 15) | tx | tt only |
+| pout_typ, pout | 17 dBm at tt, 15 at every corner | 15.1 | 14.8 | 11.8 | 17.4 | tx | ff_cold only |
+| pae | at least 20% | 12.2 | 15.5 | 8.6 | 14.3 | tx | no |
+| supply_power_typ | at most 350 mW at tt | 258 | | | | tx | yes |
+| von | at most 15% | 92.7 | 91.7 | 94.1 | 93.6 | tx | no |
+| von_mismatch | at most 15% over 8 samples | 92.5 to 93.7 | | | | tx | no |
+| h2 (stretch) | at most -30 dBc | -68.0 | -68.0 | -67.9 | -67.8 | tx | yes |
+| von_step | at most 10% | 3.22 | 3.82 | 3.08 | 3.05 | sweep | yes |
 | von_monotonic | 0 reversals | 0 | 0 | 0 | 0 | sweep | yes |
-| settle | at most 30 ns | 18.4 | 23.4 | 27.5 | 11.5 | start | yes |
-| off_output | at most -40 dBm | -99.1 | -104.3 | -105.6 | -118.4 | quiet | yes |
-| driver_stability | at most -20 dB | -95.2 | -98.1 | -107.3 | -110.8 | quiet | yes |
-| powerdown_current | at most 5 uA at 85 C | 1.00 | 1.23 | 1.23 | 1.92 | pd | yes |
-| core_pout (drawn core) | at least 15 dBm | 13.5 | 13.4 | 9.0 | 16.5 | core | no |
+| settle | at most 30 ns | 13.1 | 17.6 | 20.5 | 8.6 | start | yes |
+| wake_with_search (model) | at most 150 ns | 14.4 | 20.3 | 31.6 | 8.9 | model | yes |
+| model_agreement | at most 1 dB | 0.01 | 0.06 | 0.36 | 0.01 | model | yes |
+| off_output | at most -40 dBm | -104.8 | -100.4 | -106.1 | -82.0 | quiet | yes |
+| driver_stability | at most -20 dB | -106.9 | -96.0 | -110.7 | -85.7 | quiet | yes |
+| powerdown_current | at most 5 uA at 85 C | 0.97 | 1.07 | 1.07 | 1.90 | pd | yes |
+| core_pout (drawn core) | at least 15 dBm | 14.8 | 14.5 | 11.5 | 17.1 | core | ff_cold only |
+
+The rows without an analog corner, from the same run:
+
+| Row | Limit | Figure | Bench | Met |
+|---|---|---|---|---|
+| logic_failures | 0 | 0 | logic | yes |
+| logic_cases | at least 16 | 72 | logic | yes |
+| logic_reset | 0 unknown outputs | 0 | logic | yes |
+| flow_setup | at least 0 ns | 0.245 (slow) | flow | yes |
+| flow_hold | at least 0 ns | 0.112 (fast) | flow | yes |
+| flow_routing | 0 violations | 0 | flow | yes |
 
 The project's own rows from the same run:
 
@@ -50,23 +63,14 @@ The project's own rows from the same run:
 | match_loss | at most 1.3 dB | 1.19 | 0.98 | 1.37 | 0.99 | no (ss_hot) |
 | match_balance_2f0, _3f0 | at most 1.2 | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 | yes |
 | match_open_3f0 | at least 90 ohm | 97.5 | 97.9 | 101.3 | 92.9 | yes |
-| gate_low | at least 0.3 V below the threshold | 1.27 | 1.26 | 1.11 | 1.41 | yes |
-| gate_high | at least 1.2 V above the threshold | 1.17 | 0.98 | 0.89 | 1.48 | no |
-| gate_duty | 45 to 55% | 52.1 | 51.6 | 52.9 | 51.0 | yes |
-| sample_late, sample_early | lead 0 to 8 ps | 5.6 to 12.3 | 1.4 to 7.6 | 3.7 to 12.1 | 10.8 to 18.5 | late yes, early no |
-| sample_error | at most 5% | 146 | 149 | 137 | 123 | no |
+| gate_low | at least 0.3 V below the threshold | 1.40 | 1.44 | 1.18 | 1.63 | yes |
+| gate_high | at least 1.2 V above the threshold | 1.59 | 1.29 | 1.24 | 1.99 | yes |
+| gate_duty | 45 to 55% | 52.2 | 51.4 | 53.8 | 50.5 | yes |
+| sample_late, sample_early | lead 0 to 8 ps | 7.2 to 14.0 | 3.3 to 9.2 | 3.9 to 12.2 | 13.5 to 20.9 | late yes, early no |
+| sample_error | at most 5% | 160 | 165 | 159 | 143 | no |
 | von_bracket | 1 | 0 | 0 | 0 | 0 | no |
 
-The model rows come from the model bench, which the CI run above did not include yet. Figures are from `make model-params` at commit a4922e7 (one `signoff sim` run a corner, drawn core extracted):
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Met |
-|---|---|---|---|---|---|---|---|
-| wake_with_search (model) | at most 150 ns | 15.8 | 26.2 | 24.7 | 10.2 | model | yes |
-| model_agreement | at most 1 dB | 0.02 | 0.13 | 0.08 | 0.08 | model | yes |
-
-The model's search picks codes 0 and 0 at tt, ss_hot and ff_cold and 15 and 15 at ss_cold, as the transistor runs do. The bench took 230 to 250 s of ngspice CPU time a corner with the machine otherwise quiet (run of 717662a), and 300 to 390 s in the run above, which shared the machine with a sign-off run.
-
-The gate edges are 74 to 83 ps (20 to 80%), the drain peaks at 3.2 V (ss_hot) to 5.6 V (ff_cold), and the driver takes 184 mW at tt. The turn-on voltage falls as the bank grows, from 105 to 116% of the supply at code 0 to 89 to 95% at code 15, so the range does not bracket zero and the search ends at one end. The drawn core passes DRC (KLayout and Magic), LVS and extraction, measures 87,946 um2, and the planted layout fault is caught. Everything not met is listed with its reason in `signoff/pending`, which CI prints.
+Row function_tt is met by its measure (done, both codes inside 1 to 14, at least 10 dBm), but the loop is not tuned. The held sample is 143 to 165% of the supply away from the drain at turn-on and the turn-on voltage is above 90% of the supply at every code, so the codes come from the detector's error rather than from the drain. The gate edges are 72 to 79 ps (20 to 80%), the drain peaks at 3.2 V (ss_hot) to 5.2 V (ff_cold), and the driver takes 173 mW at tt. The turn-on voltage falls as the bank grows, from 106 to 118% of the supply at code 0 to 92 to 95% at code 15. The model's search ends at code 15 on both sides at every corner. The drawn core passes DRC (KLayout and Magic), LVS and extraction and measures 80,593 um2. All four planted faults are caught (the layout fault by LVS, the bias power-down slip by powerdown_current, the VG_SW header slip by model_agreement, and the late read edge by logic_failures). Everything not met is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -107,6 +111,7 @@ The machine must have ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLay
 | `make all` | builds the search logic for d_cosim, draws the core and extracts it (`build/layout/pa_core.gds`, `build/extracted/pa_core_merged.spice`) |
 | `make tx` | runs the whole circuit at typical and prints its figures (likewise `sweep`, `start`, `quiet`, `pd`, `match`) |
 | `make test` | the pytest suite, the logic self-check and `signoff run` on both configurations |
+| `make datasheet RUN="..."` | rewrites the datasheet's specification tables from the last sign-off run's `spec/table.md` files |
 | `make layout-png` | remakes `doc/pa_core_layout.png` after a layout change |
 | `make crossings` | each bench at the crossings of the ranges that the corners leave out, outside CI |
 | `make logic-selfcheck` | the search logic's bench around the real-number model and its reset test in Icarus |
@@ -134,7 +139,22 @@ CI runs `.ci/run`, which installs what it needs, runs `make test` and prints `si
 
 The figures are computed by `reclatch/post.py` from the traces each deck writes. Turn-on is read where a switch gate rises through the switch threshold, which the deck finds from a bench-only copy of one switch finger. `benches/records/` keeps the sweeps that chose the switch width and the balun-match, and `benches/blocks/` the comparator's and sampler's own benches.
 
-Each run is single-threaded. In the clean-clone CI run of dd1e743, with eight runs side by side on 8 cores, a tx run took 4 min 5 s to 4 min 45 s of wall time (above the plan's 3 minutes, because of the extracted core and the shared machine), sweep 3 min 10 s, quiet and pd about 1 min 45 s, start 1 min 20 s, the core bench (Magic's netlist, finger by finger) about 2 min and match under a second. The whole `.ci/run` took 14 min 16 s (dd1e743) and 15 min 45 s (e776e44).
+Each ngspice run is single-threaded. In the clean-clone CI run of 4e72695, with runs side by side on 8 cores, each run took the following wall time, which is close to its CPU time for a single-threaded run on a machine that was not oversubscribed (times are from the run folders' file times):
+
+| Bench | Wall time a run | Runs |
+|---|---|---|
+| tx | 3 min 49 s to 5 min 11 s | 4 corners and 8 mismatch samples |
+| sweep | 3 min 20 s to 3 min 32 s | 4 |
+| quiet | 2 min 1 s to 2 min 37 s | 4 |
+| start | 1 min 26 s to 2 min 8 s | 4 |
+| pd | 1 min 48 s to 1 min 55 s | 4 |
+| core (drawn core alone) | 2 min 17 s to 2 min 39 s | 4 |
+| model | 4 min 22 s to 4 min 38 s, with 303 to 327 s of ngspice CPU time (three runs side by side) | 4 |
+| logic | 41 s | 1 |
+| flow | 1 min 30 s | 1 |
+| match | under a second | 4 |
+
+The tx runs are above the plan's 3 minutes because of the extracted core. The planted faults took 7 min of the reclatch configuration's time (the model bench again at four corners, the pd bench at four and the logic bench once). The whole `.ci/run` took 25 min 58 s.
 
 ## Layout
 
@@ -146,16 +166,15 @@ Each run is single-threaded. In the clean-clone CI run of dd1e743, with eight ru
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one block a file: latch driver, switch pair, shunt bank, ZVS sampler, comparator, bias cell, core, top level, and the planted circuit fault |
+| `circuits/` | one block a file: latch driver, switch pair, shunt bank, ZVS sampler, comparator, bias cell, core, top level, and the two planted circuit faults (`circuits/faults/`) |
 | `models/` | the lumped spiral and balun-match outside the drawn core |
 | `layout/` | the core's drawing script, its device cells, the finger merge and the planted layout fault |
 | `rtl/` | the search logic, its bench around the model, the reset test and the planted logic fault |
 | `flow/` | the OpenROAD flow's script, configuration and constraints |
-| `rtl/` | the search logic and its Icarus self-check |
 | `model/` | the real-number model and its Icarus benches |
 | `cosim/` | the d_cosim wrapper and a smoke deck |
 | `benches/` | the sign-off benches, `benches/blocks/` for block benches, `benches/records/` for design sweeps, `benches/crossings/` for the crossing corners, `benches/model/` for the model bench's block decks |
-| `reclatch/` | the measurement code, and the model's fit and bench |
+| `reclatch/` | the measurement code, the model's fit and bench, the flow's report reader and the datasheet's table generator |
 | `tests/` | its pytest suite and test inputs |
 | `signoff/` | the configurations, the balun-match rows they share (`signoff/rows/`), the locked rows and the open list |
-| `doc/` | the design review, the design notes, the model's description, the layout picture, and the model's records (`doc/records/`) |
+| `doc/` | the datasheet, the design review, the design notes, the model's description, the layout picture, and the model's records (`doc/records/`) |
