@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Gate drive variants of the output stage at one corner, kept as a design record.
 
-Usage: gate_drive.py RUNDIR CORNER VARIANT [--wsw 600] [--code 8] [--vg-offset 0] [--base COMMIT]
+Usage: gate_drive.py RUNDIR CORNER VARIANT [--wsw 600] [--code 8] [--base COMMIT]
 """
 import argparse
 import json
@@ -139,7 +139,6 @@ def main():
     parser.add_argument("variant", help="a name of VARIANTS, or names joined by '+'")
     parser.add_argument("--wsw", default="600")
     parser.add_argument("--code", default="8")
-    parser.add_argument("--vg-offset", type=float, default=0.0)
     parser.add_argument("--base", help="take the circuits from this commit rather than the working tree")
     args = parser.parse_args()
     directory = pathlib.Path(args.rundir).resolve()
@@ -150,14 +149,6 @@ def main():
     body = body.replace("../common.spice", f"{ROOT}/benches/common.spice")
     for key, line in loads.items():
         body = body.replace(key, line)
-    more = ""
-    body = body.replace("SAVE_MORE", more).replace("WRITE_MORE", more.replace("v(", "").replace(")", ""))
-    if args.vg_offset:
-        vg_line = ("xbias vdd_b 0 en iref vb_drv vg_rep pa_bias\n"
-                   f"* bench level in place of the replica\nbvg vg_sw 0 v = v(vg_rep) + {args.vg_offset}")
-    else:
-        vg_line = "xbias vdd_b 0 en iref vb_drv vg_sw pa_bias"
-    body = body.replace("VG_LINE", vg_line)
     top, vdd = header(args.corner)
     deck = (f"gate drive {args.variant} at {args.corner}\n{top}\n"
             f".param wsw={args.wsw} code={args.code}\n{body}\n.end\n")
@@ -168,7 +159,7 @@ def main():
         raise SystemExit(f"ngspice failed in {directory}")
     result = figures(directory, vdd)
     (directory / "figures.json").write_text(json.dumps(result, indent=1))
-    print(f"{args.variant} {args.corner} wsw={args.wsw} code={args.code} vg_offset={args.vg_offset}: "
+    print(f"{args.variant} {args.corner} wsw={args.wsw} code={args.code}: "
           + ", ".join(f"{key} {value:.3g}" for key, value in result.items()))
 
 

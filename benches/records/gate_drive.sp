@@ -30,7 +30,7 @@ xdriver vdd_drv 0 en rf_p rf_n vb_drv drv_p drv_n gin_p gin_n latch_driver
 xswitch vdd_drv 0 drv_p drv_n vg_sw gate_p gate_n drain_p drain_n switch_pair wsw={wsw}
 xbank_p drain_p 0 vdd_drv c0 c1 c2 c3 shunt_bank
 xbank_n drain_n 0 vdd_drv c0 c1 c2 c3 shunt_bank
-VG_LINE
+xbias vdd_b 0 en iref vb_drv vg_sw pa_bias
 xsample_p vdd 0 en drain_p gate_n hold_p ref_p zvs_sampler
 xsample_n vdd 0 en drain_n gate_p hold_n ref_n zvs_sampler
 xcompare_p vdd 0 en cal_clk hold_p ref_p det_p strongarm
@@ -48,7 +48,7 @@ vsw_d swd 0 0.1
 xthreshold swd swg 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20 ps=20
 
 .save v(out) i(vdd) i(vdd_pa) i(vdd_drv) i(vdd_b) v(drain_p) v(drain_n) v(gate_p) v(gate_n) v(vg_sw)
-+ v(drv_p) v(drv_n) v(xdriver.cas_n) v(xdriver.lg_p) v(xdriver.sw_p) i(vsw_d) v(swg) SAVE_MORE
++ v(drv_p) v(drv_n) v(xdriver.cas_n) v(xdriver.lg_p) v(xdriver.sw_p) i(vsw_d) v(swg)
 .control
 set num_threads=1
 dc vsw_g 0.3 1.5 0.002
@@ -67,5 +67,5 @@ let sw_p = v(xdriver.sw_p)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata gate_drive.txt out idd ipa idrv ibias drain_p drain_n gate_p gate_n vg_sw drv_p drv_n cas_n lg_p sw_p WRITE_MORE
+wrdata gate_drive.txt out idd ipa idrv ibias drain_p drain_n gate_p gate_n vg_sw drv_p drv_n cas_n lg_p sw_p
 .endc

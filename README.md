@@ -2,7 +2,7 @@
 
 Reclatch is a 2.44 GHz differential Class-E power amplifier IP on SKY130 for a long-range wireless sensor chip, with a zero-voltage-switching (ZVS) loop on chip. A latch-structured driver (a low-Vt limiter, an amplifying pair and a thick-oxide cross-coupled pair on two spirals) turns the 0 dBm carrier into gate drive for a pair of 600 um thick-oxide switches. A floating-primary transformer matches the drains to 50 ohm. Each drain has a 4-bit binary MIM shunt bank. Just before each turn-on the drain is sampled through a capacitive divider, a StrongARM comparator decides whether it was still above its threshold, and a successive search in SystemVerilog sets that side's bank. The IP runs from one 1.62 to 1.98 V supply over -40 to 85 C.
 
-This is the second cut. The core (driver, switch pair and both banks) is drawn, passes DRC and LVS, and every bench runs on its extraction. The circuit wakes, runs the search and transmits at every corner, and the switch gate now swings 1.2 to 2.0 V above its threshold. The switches still do not pull the drains to zero before they turn on, the detector's held value does not follow the drain, and the search's decision has the wrong sense for this drain (design review M1), so output power, efficiency and the turn-on voltage miss their rows (see the results, `signoff/pending` and `doc/design_notes.md`). The real-number model, the logic's bench, readout and flow, and the datasheet (`doc/datasheet.md`) are built.
+This is the second cut. The core (driver, switch pair and both banks) is drawn, passes DRC and LVS, and every bench runs on its extraction. The circuit wakes, runs the search and transmits at every corner, and the switch gate now swings 1.24 to 1.99 V above its threshold (extracted core, clean-clone CI run of 4e72695). The switches still do not pull the drains to zero before they turn on, the detector's held value does not follow the drain, and the search's decision has the wrong sense for this drain (design review M1), so output power, efficiency and the turn-on voltage miss their rows (see the results, `signoff/pending` and `doc/design_notes.md`). The real-number model, the logic's bench, readout and flow, and the datasheet (`doc/datasheet.md`) are built.
 
 ```
                  VDD                                          VDD       VDD
@@ -70,7 +70,7 @@ The project's own rows from the same run:
 | sample_error | at most 5% | 160 | 165 | 159 | 143 | no |
 | von_bracket | 1 | 0 | 0 | 0 | 0 | no |
 
-Row function_tt is met by its measure (done, both codes inside 1 to 14, at least 10 dBm), but the loop is not tuned. The held sample is 143 to 165% of the supply away from the drain at turn-on and the turn-on voltage is above 90% of the supply at every code, so the codes come from the detector's error rather than from the drain. The gate edges are 72 to 79 ps (20 to 80%), the drain peaks at 3.2 V (ss_hot) to 5.2 V (ff_cold), and the driver takes 173 mW at tt. The turn-on voltage falls as the bank grows, from 106 to 118% of the supply at code 0 to 92 to 95% at code 15. The model's search ends at code 15 on both sides at every corner. The drawn core passes DRC (KLayout and Magic), LVS and extraction and measures 80,593 um2. All four planted faults are caught (the layout fault by LVS, the bias power-down slip by powerdown_current, the VG_SW header slip by model_agreement, and the late read edge by logic_failures). Everything not met is listed with its reason in `signoff/pending`, which CI prints.
+Row function_tt is met by its measure (done, both codes inside 1 to 14, at least 10 dBm), but the loop is not tuned. The held sample is 143 to 165% of the supply away from the drain at turn-on and the turn-on voltage is above 90% of the supply at every code, so the codes come from the detector's error rather than from the drain. The gate edges are 72 to 79 ps (20 to 80%), the drain peaks at 3.2 V (ss_hot) to 5.2 V (ff_cold), and the driver takes 173 mW at tt. The turn-on voltage falls as the bank grows, from 106 to 118% of the supply at code 0 to 92 to 94% at code 15 (sweep). The model's search ends at code 15 on both sides at every corner. The drawn core passes DRC (KLayout and Magic), LVS and extraction and measures 80,593 um2. All four planted faults are caught (the layout fault by LVS, the bias power-down slip by powerdown_current, the VG_SW header slip by model_agreement, and the late read edge by logic_failures). Everything not met is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Ports
 

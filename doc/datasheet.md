@@ -2,7 +2,7 @@
 
 Reclatch is a 2.44 GHz differential Class-E power amplifier IP on SKY130 for a long-range wireless sensor chip. It turns a 0 dBm differential carrier into output power on a single-ended 50 ohm port from one 1.62 to 1.98 V supply, over -40 to 85 C. The node wakes it for each burst. On every wake a zero-voltage-switching (ZVS) loop tunes the drain network: just before each switch turns on, its drain is sampled through a capacitive divider, a StrongARM comparator decides whether it was still above zero, and a 4-bit successive search sets a binary MIM shunt bank on that drain. Each side has its own detector, comparator and code.
 
-This is the second cut. It wakes, runs the search and transmits at every corner, but it does not yet meet the specification's output power, efficiency and turn-on voltage. The switch gate now swings 1.2 to 2.0 V above its threshold, yet the 600 um switches do not pull the drains to zero before they turn on, the detector's held value does not follow the drain, and the bank range lies below the Class-E optimum. The tables below give every row with its worst figure.
+This is the second cut. It wakes, runs the search and transmits at every corner, but it does not yet meet the specification's output power, efficiency and turn-on voltage. In the clean-clone CI run of commit 4e72695 (transistors, core extracted) the switch gate swings 1.24 to 1.99 V above its threshold, yet the 600 um switches do not pull the drains to zero before they turn on, the detector's held value does not follow the drain, and the bank range lies below the Class-E optimum. The tables below give every row with its worst figure.
 
 ## Block diagram
 
@@ -33,7 +33,7 @@ This is the second cut. It wakes, runs the search and transmits at every corner,
 | Search logic | synthesizable SystemVerilog, successive search, preset and readout |
 | Off-core models | two drain-feed spirals, two driver spirals, two gate tune spirals and the transformer balun-match, as lumped models |
 
-The core (driver, switch pair and both banks) is drawn as one symmetric block of 80,593 um2.
+The core (driver, switch pair and both banks) is drawn as one symmetric block of 80,593 um2 (bounding box of the drawn layout, same run).
 
 ![Drawn core](pa_core_layout.png)
 
@@ -149,7 +149,7 @@ The wake from EN with the search, at each corner:
 
 When EN rises, the bias cell starts its mirrors and drives VG_SW, and the driver starts switching. The search logic leaves reset on the first CAL_CLK rise after EN and waits three cycles for the bias. It then tries each bank bit from the most significant down, on both sides in step, two CAL_CLK cycles a bit. For each bit it sets the trial code, lets the drain settle for one period, and reads that side's DET at the next rise. DET high means the drain was still above the threshold at turn-on, so the bit is cleared. DONE rises on the twelfth CAL_CLK rise after EN (about 79 ns at 152.5 MHz), and both codes are then held for the burst.
 
-With PRESET high the stored codes pass straight to the banks and DONE rises with the first CAL_CLK rise after EN. From EN with the code preset, the output envelope is within 1 dB of its final value in under 30 ns (row settle).
+With PRESET high the stored codes pass straight to the banks and DONE rises with the first CAL_CLK rise after EN. From EN with the code preset, the output envelope is within 1 dB of its final value in at most 20.5 ns (ss_hot) against the 30 ns of row settle, in the clean-clone CI run of 4e72695 (transistors, core extracted).
 
 ## Readout
 
@@ -163,4 +163,4 @@ For production test the logic returns DONE and both codes on one pin. READ_STROB
 
 ## Power-down
 
-With EN low every DC path from VDD is cut: the driver's footer and header are off, VG_SW and VB_DRV are held at VSS, the detector's hold nodes are reset and the calibration clock is gated inside the comparators. The carrier, CAL_CLK and IREF may keep running. The supply current is then at most 5 uA at 85 C (row powerdown_current).
+With EN low every DC path from VDD is cut: the driver's footer and header are off, VG_SW and VB_DRV are held at VSS, the detector's hold nodes are reset and the calibration clock is gated inside the comparators. The carrier, CAL_CLK and IREF may keep running. The supply current is then at most 1.90 uA at 85 C (ff_cold, clean-clone CI run of 4e72695, transistors) against the 5 uA of row powerdown_current.

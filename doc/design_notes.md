@@ -349,7 +349,7 @@ Inside the core, the latch driver loses the cross-pair couplers `xcx_p3`, `xcx_p
 
 ### Redrawn and extracted
 
-The drawing follows with two cross couplers and six drain resistors a side, and passes DRC and LVS at 80,593 um2. A `signoff run signoff/reclatch.toml --only spec` on the extracted core (no mismatch figures, because two tx samples ran out of time on a loaded machine) gave 15.1 dBm and 12.2% at tt, 14.8 dBm and 15.5% at ss_cold, 11.8 dBm and 8.6% at ss_hot and 17.4 dBm and 14.3% at ff_cold, with the gate 1.24 V (ss_hot) to 1.99 V (ff_cold) above the threshold. `signoff sim signoff/pa_core.toml core` gave 14.8, 14.5, 11.5 and 17.1 dBm for the core alone. The settle time fell to 20.5 ns at ss_hot, off_output is -82 dBm at ff_cold, and the sampling lead is 3.3 to 20.9 ps, so no corner samples late.
+The drawing follows with two cross couplers and six drain resistors a side, and passes DRC and LVS at 80,593 um2. A `signoff run signoff/reclatch.toml --only spec` on the extracted core (no mismatch figures, because two tx samples ran past the bench's 10 minutes on a machine loaded with other runs; the tx bench now has 20 minutes, and in the clean-clone CI run every sample finished in 3 min 49 s to 5 min 11 s) gave 15.1 dBm and 12.2% at tt, 14.8 dBm and 15.5% at ss_cold, 11.8 dBm and 8.6% at ss_hot and 17.4 dBm and 14.3% at ff_cold, with the gate 1.24 V (ss_hot) to 1.99 V (ff_cold) above the threshold. `signoff sim signoff/pa_core.toml core` gave 14.8, 14.5, 11.5 and 17.1 dBm for the core alone. The settle time fell to 20.5 ns at ss_hot, off_output is -82 dBm at ff_cold, and the sampling lead is 3.3 to 20.9 ps, so no corner samples late.
 
 The search now ends inside the code range at tt (codes 14 and 14) and ss_hot (12 and 12), so row function_tt is met by its measure (done, codes 1 to 14, at least 10 dBm). This is not a tuned loop. The held sample is still 143 to 165% of the supply away from the drain at turn-on, and the turn-on voltage is above 90% of the supply at every code, so the codes come from the detector's error, not from the drain. The search still ends at code 15 on both sides at ss_cold and ff_cold.
 ## Real-number model
@@ -369,3 +369,11 @@ In the steps run at tt, from 20 ns after en on, the held value on side P just be
 ### Output still rising at the end of the first hold
 
 The first fit took each code's output from the last eight periods of its hold. At the end of the 35 ns hold at code 0 the output was still 0.1 dB (tt) to 0.4 dB (ss_hot) below the value that it reaches later, because of the slow tail of the wake. The wake is now fitted over the whole run with one shape after en and a final amplitude for each held code, and the model then agrees with the check run at the picked codes within 0.14 dB at every corner.
+
+### Planted header fault not counted at first
+
+The first sign-off run of the planted VG_SW header fault did not count it as caught. With the slow fitted wake at the ss corners the model's output was still moving at the end of its fixed 250 ns run, so the bench stopped with an error rather than a figure. The model run now lasts 100 ns plus the dead time plus twenty of the slowest fitted time constants, at least 250 ns, and the fault is caught at every corner (model_agreement 1.3 to 14.5 dB, run named in the model's description).
+
+### Logic bench followed the model's fitted defaults
+
+The logic bench's plant files set the drain capacitance, the turn-on voltage's fit and the detector, but not the wake's time constants. When the model's defaults were refitted at tt (dead time 9.9 ns, bias time constant 8.3 ns, envelope exponent 0.2), the plant's envelope had not settled at the first read edge in a few cases, so the turn-on voltage read slightly high and one sweep case and the 1.62 V case ended one code off the bench's expectation (6 failed checks in sweep 0 alone). The plant files now give every time constant (drain 2 ns, dead time 1 ns, bias and envelope 3 ns, exponent 1), so the cases no longer depend on the model's defaults, and the bench is back to 72 cases with no failure.

@@ -231,8 +231,11 @@ edge of gate P. Ratio is the gate's fundamental over the driver node's.
 Run numbers follow the log of this attempt, in which runs 23 to 28 were project
 benches or did not simulate. Runs 1 to 22 were taken on the third driver's
 circuits (commit 0110f68) and runs 29 and 30 on the fourth driver, with the
-working tree as it is committed (no `--base`). Runs 5 and 9 replace VG_SW by a
-bench level on the replica, which only the record does. The third driver's drain
+working tree as it is committed (no `--base`). Runs 5 and 9 replaced VG_SW by a
+behavioural level above the replica. The record no longer offers that, because
+an ideal source between the bias cell and the switch is not allowed in the
+project, so they cannot be rerun from it. The same question was answered
+through the replica in run 19. The third driver's drain
 resistors are 8 x 400 ohm (50 ohm) a side, and the 67, 100 and 200 ohm rows keep
 6, 4 and 2 of the units. `switch_sweep.sp` now places the tune spirals across
 the gates as the top level does, while its tables above were taken with them
