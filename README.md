@@ -22,7 +22,7 @@ This is the second cut. The core (driver, switch pair and both banks) is drawn, 
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 4e72695 (25 min 58 s of wall time on 8 cores). The last clean-clone run, of commit d1112dd, which changed only documents, the datasheet generator and a Makefile target, gave the same figures in 23 min 54 s. The drawn core is simulated extracted (wiring capacitance, fingers merged) inside every top-level bench, while the samplers, comparators and bias cell are schematic, since they are not drawn yet. The match bench is the lumped balun-match alone, and the model rows come from the real-number model fitted in the same run. The powerdown row is at 85 C as the specification sets it.
+Figures from the clean-clone `.ci/run` of commit 4e72695 (25 min 58 s of wall time on 8 cores). Later clean-clone runs of d1112dd and 2333a7a, whose changes were documents, the datasheet generator, a Makefile target and a design record, gave the same figures in 23 min 54 s and 21 min 54 s. The drawn core is simulated extracted (wiring capacitance, fingers merged) inside every top-level bench, while the samplers, comparators and bias cell are schematic, since they are not drawn yet. The match bench is the lumped balun-match alone, and the model rows come from the real-number model fitted in the same run. The powerdown row is at 85 C as the specification sets it.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Met |
 |---|---|---|---|---|---|---|---|
