@@ -316,7 +316,12 @@ that a second one (CH8 to CH11). M1 was found later by the real-number model.
        inputs) is a change of the plan's search, so it waits for its own
        review and for a detector whose held value follows the drain. The
        model's search with the decision inverted ended at code 15 with 0.8 to
-       0.9 dB more output.
+       0.9 dB more output. The drain network record later showed that this
+       drain has no zero-voltage point at any code with the specification's
+       spirals and balun-match and the kit's switch (design notes, "How close
+       the drain network can come to zero-voltage switching"), so neither
+       polarity can tune it. The plan's polarity stays, because it is the one
+       that converges on a bank whose range brackets the optimum.
      - model bench (codes picked), row function
 
 The first cut's departures from the plan (a 1 mm switch, VG_SW above the

@@ -282,16 +282,16 @@ The transformer loses 1.37 dB at ss_hot against 1.3 (1.19 dB at tt). A Nelder-Me
 
 ### Crossings of the ranges
 
-Each bench was run once at the four crossings that the corners leave out (`make crossings`, extracted core, one run of this cut).
+Each bench was run once at the four crossings that the corners leave out (`make crossings` at commit 8ae1011, extracted core with the fourth gate drive, samplers, comparators and bias cell schematic).
 
-| Crossing | core Pout (dBm) | settle (ns) | off_output (dBm) | pd (uA) | von code 0 / 15 (%) | reversals | lead (ps) | match loss (dB) |
-|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, res and cap low | 12.9 | 19.3 | -97.0 | 0.67 | 117.5 / 100.1 | 4 | 3.6 to 9.9 | 0.99 |
-| ff, 85 C, 1.62 V | 10.0 | 23.8 | -108.6 | 1.40 | 109.4 / 95.2 | 0 | 5.7 to 13.0 | 1.36 |
-| ff, -40 C, res and cap high | 16.9 | 14.3 | -114.7 | 0.69 | 107.2 / 81.3 | 0 | 8.7 to 16.4 | 0.98 |
-| ss, 85 C, res and cap low | 8.3 | 23.4 | -100.8 | 0.89 | 116.9 / 103.8 | 0 | 6.6 to 13.8 | 1.36 |
+| Crossing | core Pout (dBm) | settle (ns) | off_output (dBm) | pd (uA) | von code 0 / 15 (%) | reversals | largest step (%) | lead (ps) | match loss (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, res and cap low | 14.0 | 14.8 | -99.0 | 0.67 | 120.7 / 101.3 | 6 | 6.3 | 4.8 to 12.4 | 0.99 |
+| ff, 85 C, 1.62 V | 12.2 | 17.2 | -99.4 | 1.37 | 110.3 / 95.2 | 0 | 2.9 | 6.1 to 13.5 | 1.36 |
+| ff, -40 C, res and cap high | 17.5 | 10.2 | -103.3 | 0.65 | 112.4 / 83.8 | 0 | 4.6 | 11.5 to 17.8 | 0.98 |
+| ss, 85 C, res and cap low | 11.0 | 17.6 | -102.1 | 0.87 | 115.8 / 102.0 | 0 | 2.4 | 6.5 to 14.3 | 1.36 |
 
-The driver wakes and rests quietly at every crossing, and power-down and settling hold. Two misses are new: at ss and -40 C with low passives the turn-on voltage turns back four times over the codes (row von_monotonic, 5.4% largest step), and the balun-match loses 1.36 dB at both 85 C crossings. Both are listed. The other misses are those of the corners.
+The driver wakes and rests quietly at every crossing, and power-down and settling hold. Two misses are new against the corners. At ss and -40 C with low passives the turn-on voltage turns back six times over the codes (row von_monotonic). Each reversal is the least significant bit turning on, at codes 4 to 5, 8 to 9 and 12 to 13 on both sides (2.6, 4.3 and 1.0% of the supply upwards), while that bit changes the voltage by less than 0.3% at the other even codes. The single least significant unit therefore does not act like the other units at this crossing. Its drawing and its gate drive at -40 C were not examined yet. The balun-match loses 1.36 dB at both 85 C crossings (row match_loss). The other misses are those of the corners. The first run of this table, on the third gate drive, gave four reversals and the same match loss.
 
 ### Drain pushed up just before turn-on
 
@@ -377,3 +377,21 @@ The first sign-off run of the planted VG_SW header fault did not count it as cau
 ### Logic bench followed the model's fitted defaults
 
 The logic bench's plant files set the drain capacitance, the turn-on voltage's fit and the detector, but not the wake's time constants. When the model's defaults were refitted at tt (dead time 9.9 ns, bias time constant 8.3 ns, envelope exponent 0.2), the plant's envelope had not settled at the first read edge in a few cases, so the turn-on voltage read slightly high and one sweep case and the 1.62 V case ended one code off the bench's expectation (6 failed checks in sweep 0 alone). The plant files now give every time constant (drain 2 ns, dead time 1 ns, bias and envelope 3 ns, exponent 1), so the cases no longer depend on the model's defaults, and the bench is back to 72 cases with no failure.
+
+## How close the drain network can come to zero-voltage switching
+
+Four gate drives and three detector cuts have not brought the turn-on voltage below 90% of the supply, so we asked how close this drain network can come at all. The drain network record (`benches/records/drain_network.py`, runs at commit 8a6a749, schematic) drives the switch gates from a bench source through 5 ohm, with 30 ps edges from 1 V below to 2 V above the switch threshold, and adds one real part at a time to the textbook circuit. The ideal switch and the ideal load in the first cases are bounds, not the IP. Figures are at tt, the turn-on voltage on side P at the instant the gate rises through the threshold, and the best point over the shunt capacitance (or bank code) and the switch's on-share of the period (0.45, 0.5 and 0.55).
+
+| Case | What is real | Best turn-on (% VDD) | At 50% on | Pout (dBm) | Drain efficiency (%) |
+|---|---|---|---|---|---|
+| textbook | ideal 0.5 ohm switch, lossless 2.97 nH feeds, 62 ohm behind a tank of Q 10 | 4 (0.72 pF) | 4 | 21.4 | 97 |
+| losses | the spiral model as feed, a 5 ohm switch | 17 (0.4 pF, 55% on) | 45 | 19.4 | 55 |
+| balun | and the balun-match with its 50 ohm load | 55 (0.5 pF, 55% on) | 59 | 17.8 | 43 |
+| device capacitance | and a quiet 600 um g5v0d10v5 device and the bank at its codes | 70 (code 5, 55% on) | 71 | 17.6 | 40 |
+| kit switch | the 600 um switch itself, driven by the bench gate | 100 (code 15) | 100 | 17.0 | 43 |
+| kit switch, 400 um | a narrower switch | 98 (code 15, 55% on) | 99 | 16.2 | 36 |
+| kit switch, IP's edges | 120 ps edges and 1.7 V above the threshold, as the latch driver gives | 93 (code 15) | 93 | 15.6 | 38 |
+
+The textbook case lands on the parallel-circuit Class-E solution (q = 1.41, 0.72 pF for 62 ohm), so the record measures what it should. Each real part then moves the best point away from zero. The spirals' 3.49 ohm and the switch's on-resistance take energy out of the drain's ring, so it no longer swings back to zero by the end of the off half. The balun-match presents 62 ohm at the carrier within its rows, but its Q of 13 windings add about 1.2 dB of loss and its impedance at the harmonics is tens of ohms of reactance rather than the open circuit that the textbook assumes. The switch's own junction capacitance is large at low drain voltage, so the last part of the ring slows just where it should reach zero. Last, the real device conducts hard only about 0.6 V above its threshold, so it turns on late and off early, and its 0.19 pF of gate-drain overlap kicks the drain by a few tenths of a volt at each edge. With every real part the drain at turn-on stays at or above the supply for every code and on-share tried, even with a gate far better than the latch driver gives. With the IP's own edges the record gives 93% at code 15 and 15.6 dBm, close to the transistor figures of the whole amplifier (92 to 94%, 15.1 dBm at tt), so the record and the IP agree on where the drain sits.
+
+What this means for the rows. The turn-on voltage can't reach 15% of the supply with the specification's spirals, a 62 ohm load whose reactance is held within 6.2 ohm, and a g5v0d10v5 switch, whatever the bank and the gate drive do, so von, von_mismatch and von_bracket are out of reach by this analysis. The search has no zero to find either, so with a detector that reads the drain it ends at one end of the bank, and row function (codes 1 to 14) can't be met by a search on the turn-on voltage. The output power is not bounded in the same way. With an ideal gate drive the kit switch gives 17.0 to 17.4 dBm at tt, so pout_typ needs a gate drive close to that bench's (2 V above the threshold with 30 ps edges) rather than the 1.2 to 2.0 V and 73 ps edges that the latch driver gives. The drain efficiency is at most 43% at tt, so a PAE of 20% at 17 dBm leaves the driver and bias at most about 130 mW, against 173 mW now. At ss_hot the same bench gate gives at most 15.6 dBm and 37% (103% at best), and at ff_cold 19.0 dBm and 50% (95% at best). So at ss_hot the switch just reaches the 15 dBm row even with the ideal gate, and a PAE of 20% there would leave the driver and bias about 75 mW against 112 mW now. With the IP's edges the bench gives 13.6 dBm at ss_hot, so the latch driver's edges alone cost about 2 dB there.

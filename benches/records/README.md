@@ -7,6 +7,7 @@ header itself, so it is called from any folder with a run folder and a corner.
 python3 benches/records/switch_sweep.py RUNDIR ss_hot --widths 500,700,1000 --offsets 0,0.3,0.5
 python3 benches/records/balun_match.py tt
 python3 benches/records/gate_drive.py RUNDIR tt tune_gate_cx2+rep10+rd67 --base 0110f68
+python3 benches/records/drain_network.py RUNDIR --corner tt --jobs 3
 ```
 
 ## Switch sweep
@@ -240,3 +241,141 @@ resistors are 8 x 400 ohm (50 ohm) a side, and the 67, 100 and 200 ohm rows keep
 6, 4 and 2 of the units. `switch_sweep.sp` now places the tune spirals across
 the gates as the top level does, while its tables above were taken with them
 across the driver outputs.
+
+## Drain network
+
+`drain_network.py` writes each deck itself. Both switch gates are driven from a
+bench source through 5 ohm with 30 ps edges, from 1 V below to 2 V above the
+switch threshold (found at the corner from one finger, 100 nA a square at
+0.1 V), with the given on-share of the period. The first four cases replace
+the switch by an ideal 0.5 or 5 ohm switch, and the first three also the bank
+by an ideal drain capacitance. These are bounds for the network, not the IP. The case
+`textbook` also replaces the feeds by lossless 2.97 nH and the balun-match by
+62 ohm behind a tank of Q 10 on each side. Each point is 40 ns, and the figures
+come from the last 8 carrier periods, with the turn-on voltage read on side P.
+The tables below are the runner's output at commit 8a6a749, run with
+`--jobs 3` at tt and with `--cases kit_switch,kit_switch_ip_edges` at ss_hot
+and ff_cold. The design notes discuss them.
+
+| corner | case | duty | drain C (pF) or code | von (% VDD) | Pout (dBm) | drain eff. (%) | drain peak (V) |
+|---|---|---|---|---|---|---|---|
+| tt | textbook | 0.45 | 0.5 | 86 | 22.7 | 95 | 8.95 |
+| tt | textbook | 0.45 | 0.6 | 16 | 22.1 | 97 | 7.65 |
+| tt | textbook | 0.45 | 0.72 | 9 | 21.4 | 97 | 6.57 |
+| tt | textbook | 0.45 | 0.85 | 31 | 20.9 | 97 | 5.82 |
+| tt | textbook | 0.5 | 0.5 | -42 | 22.8 | 96 | 9.04 |
+| tt | textbook | 0.5 | 0.6 | -37 | 22.0 | 97 | 7.60 |
+| tt | textbook | 0.5 | 0.72 | 4 | 21.4 | 97 | 6.60 |
+| tt | textbook | 0.5 | 0.85 | 51 | 21.0 | 96 | 5.92 |
+| tt | textbook | 0.55 | 0.5 | -95 | 22.4 | 95 | 8.74 |
+| tt | textbook | 0.55 | 0.6 | -29 | 21.8 | 97 | 7.47 |
+| tt | textbook | 0.55 | 0.72 | 42 | 21.5 | 97 | 6.63 |
+| tt | textbook | 0.55 | 0.85 | 103 | 21.3 | 93 | 6.13 |
+| tt | losses | 0.45 | 0.3 | 271 | 16.9 | 41 | 7.01 |
+| tt | losses | 0.45 | 0.4 | 163 | 18.4 | 52 | 6.37 |
+| tt | losses | 0.45 | 0.5 | 95 | 18.7 | 57 | 5.77 |
+| tt | losses | 0.45 | 0.6 | 68 | 18.6 | 60 | 5.28 |
+| tt | losses | 0.45 | 0.7 | 63 | 18.5 | 62 | 4.91 |
+| tt | losses | 0.45 | 0.8 | 69 | 18.4 | 63 | 4.62 |
+| tt | losses | 0.5 | 0.3 | 192 | 18.7 | 47 | 7.50 |
+| tt | losses | 0.5 | 0.4 | 82 | 19.1 | 55 | 6.60 |
+| tt | losses | 0.5 | 0.5 | 45 | 19.1 | 58 | 5.89 |
+| tt | losses | 0.5 | 0.6 | 45 | 18.9 | 60 | 5.37 |
+| tt | losses | 0.5 | 0.7 | 60 | 18.8 | 62 | 5.00 |
+| tt | losses | 0.5 | 0.8 | 78 | 18.7 | 61 | 4.72 |
+| tt | losses | 0.55 | 0.3 | 76 | 19.4 | 50 | 7.80 |
+| tt | losses | 0.55 | 0.4 | 17 | 19.4 | 55 | 6.69 |
+| tt | losses | 0.55 | 0.5 | 26 | 19.2 | 58 | 5.94 |
+| tt | losses | 0.55 | 0.6 | 53 | 19.1 | 60 | 5.45 |
+| tt | losses | 0.55 | 0.7 | 82 | 19.0 | 59 | 5.11 |
+| tt | losses | 0.55 | 0.8 | 108 | 18.9 | 58 | 4.86 |
+| tt | balun | 0.45 | 0.3 | 135 | 15.8 | 32 | 6.80 |
+| tt | balun | 0.45 | 0.4 | 115 | 16.7 | 38 | 6.15 |
+| tt | balun | 0.45 | 0.5 | 82 | 17.1 | 43 | 5.57 |
+| tt | balun | 0.45 | 0.6 | 65 | 17.2 | 45 | 5.11 |
+| tt | balun | 0.45 | 0.7 | 63 | 17.2 | 47 | 4.75 |
+| tt | balun | 0.45 | 0.8 | 70 | 17.1 | 47 | 4.47 |
+| tt | balun | 0.5 | 0.3 | 127 | 16.9 | 35 | 6.90 |
+| tt | balun | 0.5 | 0.4 | 86 | 17.4 | 40 | 6.24 |
+| tt | balun | 0.5 | 0.5 | 61 | 17.6 | 43 | 5.65 |
+| tt | balun | 0.5 | 0.6 | 59 | 17.5 | 45 | 5.18 |
+| tt | balun | 0.5 | 0.7 | 70 | 17.5 | 46 | 4.83 |
+| tt | balun | 0.5 | 0.8 | 86 | 17.4 | 46 | 4.58 |
+| tt | balun | 0.55 | 0.3 | 102 | 17.6 | 36 | 7.21 |
+| tt | balun | 0.55 | 0.4 | 60 | 17.8 | 40 | 6.42 |
+| tt | balun | 0.55 | 0.5 | 55 | 17.8 | 43 | 5.78 |
+| tt | balun | 0.55 | 0.6 | 71 | 17.8 | 44 | 5.32 |
+| tt | balun | 0.55 | 0.7 | 93 | 17.7 | 44 | 5.00 |
+| tt | balun | 0.55 | 0.8 | 116 | 17.6 | 43 | 4.78 |
+| tt | device_capacitance | 0.45 | code 0 | 105 | 16.6 | 37 | 5.78 |
+| tt | device_capacitance | 0.45 | code 5 | 91 | 16.8 | 40 | 5.39 |
+| tt | device_capacitance | 0.45 | code 10 | 80 | 16.9 | 41 | 5.09 |
+| tt | device_capacitance | 0.45 | code 15 | 75 | 16.9 | 43 | 4.84 |
+| tt | device_capacitance | 0.5 | code 0 | 86 | 17.2 | 39 | 5.87 |
+| tt | device_capacitance | 0.5 | code 5 | 75 | 17.3 | 40 | 5.49 |
+| tt | device_capacitance | 0.5 | code 10 | 71 | 17.3 | 42 | 5.18 |
+| tt | device_capacitance | 0.5 | code 15 | 72 | 17.3 | 43 | 4.93 |
+| tt | device_capacitance | 0.55 | code 0 | 71 | 17.6 | 39 | 6.06 |
+| tt | device_capacitance | 0.55 | code 5 | 70 | 17.6 | 40 | 5.65 |
+| tt | device_capacitance | 0.55 | code 10 | 75 | 17.6 | 41 | 5.33 |
+| tt | device_capacitance | 0.55 | code 15 | 84 | 17.6 | 42 | 5.09 |
+| tt | kit_switch | 0.45 | code 0 | 135 | 15.7 | 36 | 5.72 |
+| tt | kit_switch | 0.45 | code 5 | 117 | 16.1 | 38 | 5.35 |
+| tt | kit_switch | 0.45 | code 10 | 104 | 16.3 | 41 | 5.05 |
+| tt | kit_switch | 0.45 | code 15 | 100 | 16.5 | 43 | 4.80 |
+| tt | kit_switch | 0.5 | code 0 | 118 | 16.6 | 38 | 5.68 |
+| tt | kit_switch | 0.5 | code 5 | 105 | 16.8 | 40 | 5.33 |
+| tt | kit_switch | 0.5 | code 10 | 101 | 16.9 | 42 | 5.05 |
+| tt | kit_switch | 0.5 | code 15 | 100 | 17.0 | 43 | 4.81 |
+| tt | kit_switch | 0.55 | code 0 | 106 | 17.2 | 39 | 5.75 |
+| tt | kit_switch | 0.55 | code 5 | 105 | 17.3 | 41 | 5.40 |
+| tt | kit_switch | 0.55 | code 10 | 107 | 17.3 | 42 | 5.12 |
+| tt | kit_switch | 0.55 | code 15 | 114 | 17.4 | 43 | 4.89 |
+| tt | kit_switch_400um | 0.45 | code 0 | 159 | 13.6 | 26 | 5.97 |
+| tt | kit_switch_400um | 0.45 | code 5 | 144 | 14.2 | 29 | 5.54 |
+| tt | kit_switch_400um | 0.45 | code 10 | 126 | 14.7 | 32 | 5.17 |
+| tt | kit_switch_400um | 0.45 | code 15 | 111 | 15.1 | 35 | 4.87 |
+| tt | kit_switch_400um | 0.5 | code 0 | 146 | 14.8 | 29 | 5.85 |
+| tt | kit_switch_400um | 0.5 | code 5 | 126 | 15.3 | 32 | 5.43 |
+| tt | kit_switch_400um | 0.5 | code 10 | 110 | 15.6 | 34 | 5.09 |
+| tt | kit_switch_400um | 0.5 | code 15 | 99 | 15.8 | 36 | 4.81 |
+| tt | kit_switch_400um | 0.55 | code 0 | 129 | 15.7 | 31 | 5.77 |
+| tt | kit_switch_400um | 0.55 | code 5 | 110 | 16.0 | 33 | 5.38 |
+| tt | kit_switch_400um | 0.55 | code 10 | 100 | 16.1 | 35 | 5.07 |
+| tt | kit_switch_400um | 0.55 | code 15 | 98 | 16.2 | 36 | 4.81 |
+| tt | kit_switch_ip_edges | 0.5 | code 0 | 107 | 14.9 | 32 | 4.73 |
+| tt | kit_switch_ip_edges | 0.5 | code 5 | 98 | 15.2 | 34 | 4.53 |
+| tt | kit_switch_ip_edges | 0.5 | code 10 | 94 | 15.4 | 36 | 4.34 |
+| tt | kit_switch_ip_edges | 0.5 | code 15 | 93 | 15.6 | 38 | 4.19 |
+| ss_hot | kit_switch | 0.45 | code 0 | 129 | 14.2 | 32 | 4.86 |
+| ss_hot | kit_switch | 0.45 | code 5 | 113 | 14.5 | 34 | 4.50 |
+| ss_hot | kit_switch | 0.45 | code 10 | 104 | 14.6 | 35 | 4.20 |
+| ss_hot | kit_switch | 0.45 | code 15 | 103 | 14.7 | 37 | 3.96 |
+| ss_hot | kit_switch | 0.5 | code 0 | 113 | 15.0 | 33 | 4.80 |
+| ss_hot | kit_switch | 0.5 | code 5 | 104 | 15.1 | 35 | 4.46 |
+| ss_hot | kit_switch | 0.5 | code 10 | 105 | 15.2 | 36 | 4.18 |
+| ss_hot | kit_switch | 0.5 | code 15 | 107 | 15.2 | 37 | 3.96 |
+| ss_hot | kit_switch | 0.55 | code 0 | 104 | 15.5 | 34 | 4.81 |
+| ss_hot | kit_switch | 0.55 | code 5 | 108 | 15.6 | 35 | 4.48 |
+| ss_hot | kit_switch | 0.55 | code 10 | 114 | 15.6 | 36 | 4.21 |
+| ss_hot | kit_switch | 0.55 | code 15 | 122 | 15.6 | 37 | 4.00 |
+| ss_hot | kit_switch_ip_edges | 0.5 | code 0 | 102 | 13.0 | 27 | 3.97 |
+| ss_hot | kit_switch_ip_edges | 0.5 | code 5 | 95 | 13.3 | 29 | 3.75 |
+| ss_hot | kit_switch_ip_edges | 0.5 | code 10 | 94 | 13.5 | 31 | 3.57 |
+| ss_hot | kit_switch_ip_edges | 0.5 | code 15 | 95 | 13.6 | 32 | 3.44 |
+| ff_cold | kit_switch | 0.45 | code 0 | 137 | 17.2 | 40 | 6.71 |
+| ff_cold | kit_switch | 0.45 | code 5 | 121 | 17.6 | 43 | 6.38 |
+| ff_cold | kit_switch | 0.45 | code 10 | 107 | 17.8 | 46 | 6.08 |
+| ff_cold | kit_switch | 0.45 | code 15 | 100 | 18.0 | 49 | 5.82 |
+| ff_cold | kit_switch | 0.5 | code 0 | 121 | 18.1 | 43 | 6.71 |
+| ff_cold | kit_switch | 0.5 | code 5 | 110 | 18.4 | 46 | 6.39 |
+| ff_cold | kit_switch | 0.5 | code 10 | 100 | 18.5 | 48 | 6.11 |
+| ff_cold | kit_switch | 0.5 | code 15 | 95 | 18.6 | 50 | 5.86 |
+| ff_cold | kit_switch | 0.55 | code 0 | 108 | 18.8 | 45 | 6.87 |
+| ff_cold | kit_switch | 0.55 | code 5 | 103 | 18.9 | 47 | 6.53 |
+| ff_cold | kit_switch | 0.55 | code 10 | 101 | 19.0 | 49 | 6.24 |
+| ff_cold | kit_switch | 0.55 | code 15 | 105 | 19.0 | 50 | 5.99 |
+| ff_cold | kit_switch_ip_edges | 0.5 | code 0 | 111 | 16.8 | 38 | 5.63 |
+| ff_cold | kit_switch_ip_edges | 0.5 | code 5 | 101 | 17.1 | 40 | 5.45 |
+| ff_cold | kit_switch_ip_edges | 0.5 | code 10 | 95 | 17.3 | 43 | 5.27 |
+| ff_cold | kit_switch_ip_edges | 0.5 | code 15 | 92 | 17.5 | 44 | 5.12 |
