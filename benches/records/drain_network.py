@@ -28,6 +28,8 @@ CASES = {
     "device_capacitance": dict(switch="ideal_with_device", ron=5, feed="spiral", load="balun", codes="0,5,10,15"),
     "kit_switch": dict(switch="kit", feed="spiral", load="balun", codes="0,5,10,15"),
     "kit_switch_400um": dict(switch="kit", width=400, feed="spiral", load="balun", codes="0,5,10,15"),
+    "kit_switch_60ps": dict(switch="kit", feed="spiral", load="balun", codes="5,10,15", edge=60e-12),
+    "kit_switch_120ps": dict(switch="kit", feed="spiral", load="balun", codes="5,10,15", edge=120e-12),
     "kit_switch_ip_edges": dict(switch="kit", feed="spiral", load="balun", codes="0,5,10,15",
                                 edge=120e-12, high=1.7, duties="0.5"),
 }
@@ -38,7 +40,9 @@ def deck(corner, case, setting, duty):
     edge = case.get("edge", 30e-12)
     high = case.get("high", 2.0)
     low = -1.0
-    flat = float(duty) * PERIOD - edge
+    # duty is the share of the period with the gate above the threshold
+    crossing = -low / (high - low)
+    flat = float(duty) * PERIOD - 2 * (1 - crossing) * edge
     lines = [f"drain network, {corner}", top,
              f".include {ROOT}/models/spiral.spice",
              f".include {ROOT}/models/balun_match.spice",
@@ -120,7 +124,8 @@ def figures(path, vdd, vth, load):
     if not len(rises):
         raise RuntimeError(f"{path}: the gate never crosses the threshold")
     drain = trace["v(drain_p)"]
-    return {"von_pct": 100 * drain[rises].mean() / vdd, "pout_dbm": 10 * np.log10(pout / 1e-3),
+    return {"von_pct": 100 * drain[rises].mean() / vdd, "on_share_pct": 100 * np.mean(gate > vth),
+            "pout_dbm": 10 * np.log10(pout / 1e-3),
             "drain_eff_pct": 100 * pout / pdc, "vpeak_v": drain.max()}
 
 
@@ -152,11 +157,12 @@ def main():
                 points.append((name, case, setting, duty))
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda point: run_point(rundir, args.corner, *point), points))
-    print("| corner | case | duty | drain C (pF) or code | von (% VDD) | Pout (dBm) | drain eff. (%) | drain peak (V) |")
+    print("| corner | case | gate above threshold (%) | drain C (pF) or code | von (% VDD) | Pout (dBm) | "
+          "drain eff. (%) | drain peak (V) |")
     print("|---|---|---|---|---|---|---|---|")
     for (name, case, setting, duty), result in zip(points, results):
         setting = f"code {setting}" if "codes" in case else setting
-        print(f"| {args.corner} | {name} | {duty} | {setting} | {result['von_pct']:.0f} | {result['pout_dbm']:.1f} | "
+        print(f"| {args.corner} | {name} | {result['on_share_pct']:.1f} | {setting} | {result['von_pct']:.0f} | {result['pout_dbm']:.1f} | "
               f"{result['drain_eff_pct']:.0f} | {result['vpeak_v']:.2f} |")
 
 

@@ -2,7 +2,7 @@
 
 Reclatch is a 2.44 GHz differential Class-E power amplifier IP on SKY130 for a long-range wireless sensor chip. It turns a 0 dBm differential carrier into output power on a single-ended 50 ohm port from one 1.62 to 1.98 V supply, over -40 to 85 C. The node wakes it for each burst. On every wake a zero-voltage-switching (ZVS) loop tunes the drain network: just before each switch turns on, its drain is sampled through a capacitive divider, a StrongARM comparator decides whether it was still above zero, and a 4-bit successive search sets a binary MIM shunt bank on that drain. Each side has its own detector, comparator and code.
 
-This is the second cut. It wakes, runs the search and transmits at every corner, but it does not yet meet the specification's output power, efficiency and turn-on voltage. In the clean-clone CI run of commit 4e72695 (transistors, core extracted) the switch gate swings 1.24 to 1.99 V above its threshold, yet the 600 um switches do not pull the drains to zero before they turn on, the detector's held value does not follow the drain, and the bank range lies below the Class-E optimum. The tables below give every row with its worst figure.
+This is the second cut. It wakes, runs the search and transmits at every corner, but it does not yet meet the specification's output power, efficiency and turn-on voltage. In the clean-clone CI run of commit 4e72695 (transistors, core extracted) the switch gate swings 1.24 to 1.99 V above its threshold, yet the 600 um switches do not pull the drains to zero before they turn on, and the detector's held value does not follow the drain. A record of the drain network with a bench gate drive (see the design notes) shows that with the specified spirals, a 62 ohm balun-match and the kit's thick-oxide switch the drain stays at or above 93% of the supply at turn-on for every bank code, even with a gate far better than the driver gives, so the turn-on voltage rows are out of reach for this network. The tables below give every row with its worst figure.
 
 ## Block diagram
 
