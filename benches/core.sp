@@ -36,8 +36,8 @@ xtune_n tune_mid gate_n spiral
 xmatch drain_p drain_n out 0 balun_match
 
 * samplers, the next stage on the drains and gates
-xsample_p vdd 0 en drain_p gate_n hold_p ref_p zvs_sampler
-xsample_n vdd 0 en drain_n gate_p hold_n ref_n zvs_sampler
+xsample_p vdd 0 en drain_p gate_n gate_p hold_p ref_p zvs_sampler
+xsample_n vdd 0 en drain_n gate_p gate_n hold_n ref_n zvs_sampler
 
 .tran 4p 25n
 .save v(out)

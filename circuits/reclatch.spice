@@ -8,9 +8,10 @@ xbias VDD VSS EN IREF vb_drv vg_sw pa_bias
 
 * detectors
 * Sampler P lets go as switch P turns on, that is as GATE_N falls, so each
-* sampler takes the opposite gate as its edge.
-xsample_p VDD VSS EN drain_p gate_n hold_p ref_p zvs_sampler
-xsample_n VDD VSS EN drain_n gate_p hold_n ref_n zvs_sampler
+* sampler takes the opposite gate as its edge, and its own gate, which swings
+* the other way, to take back the edge's charge on its holds.
+xsample_p VDD VSS EN drain_p gate_n gate_p hold_p ref_p zvs_sampler
+xsample_n VDD VSS EN drain_n gate_p gate_n hold_n ref_n zvs_sampler
 xcompare_p VDD VSS EN CAL_CLK hold_p ref_p DET_P strongarm
 xcompare_n VDD VSS EN CAL_CLK hold_n ref_n DET_N strongarm
 

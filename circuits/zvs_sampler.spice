@@ -1,6 +1,6 @@
 * Zero-voltage-switching sampler, one per drain
 
-.subckt zvs_sampler VDD VSS EN DRAIN EDGE HOLD REF
+.subckt zvs_sampler VDD VSS EN DRAIN EDGE GATE HOLD REF
 
 * enable buffer
 xm_enb_n en_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -60,7 +60,7 @@ xm_level_head level_top en_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 
 xr_level_feed level_top level VSS sky130_fd_pr__res_high_po w=0.35 l=37
 xc_level level VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* transfer and dummy phases
+* transfer phase
 * phase is a copy of EDGE on half the supply that thin inverters can read.
 * track2 falls about 30 ps after EDGE passes its mean, well before track lets
 * the sampling switch conduct again near the opposite gate's peak.
@@ -77,28 +77,34 @@ xr_phase_bottom2 phase_b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xc_phase_level phase_level VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xm_transfer_n track2 phase VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_transfer_p track2 phase VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_dummy_n track_b phase VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_dummy_p track_b phase VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * first hold, thick oxide because the tap passes 1 V when the drain peaks
 * The switch is 96 um because track falls with the driver's own slope, so it
 * has only a few hundred mV of overdrive while the tap comes down. A narrow
-* one stops following the tap well before it opens. The 16 um dummy takes
-* back the charge that track's fall couples onto the 34 fF hold.
+* one stops following the tap well before it opens.
 xm_sample1 tap track hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sample2 tap track hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sample3 tap track hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sample4 tap track hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sample5 tap track hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sample6 tap track hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_sample_dummy1 hold1 track_b hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xc_hold1 hold1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* feedthrough cancellation
+* track swings about 2.6 V and the switch's overlap and channel couple some
+* 0.3 of it onto hold1 and the tap, so hold1 fell 0.16 V below the tap as the
+* switch let go. GATE, this side's own switch gate, swings the other way, and
+* a MIM from it onto each side of the switch takes that charge back. 4.8 um
+* was set in the sweep at tt, where 4 um read -50% of the supply and 5.5 um
+* +55%, so the balance is sharp.
+xc_cancel_hold GATE hold1 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+xc_cancel_tap GATE tap sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 
 * second hold, transfers while the switch conducts
 * hold1 stays below VDD minus a threshold, so thin oxide is enough here.
 * minimum width keeps the transfer's own charge small against 69 fF
 xm_transfer hold1 track2 HOLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* two units, so the comparator's kick moves the hold less
+* two units, so the transfer's own charge moves the hold little
 xc_hold_a HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc_hold_b HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * hold reset while EN is low
@@ -107,8 +113,7 @@ xm_hold_reset HOLD en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 * reference, a copy of the second hold fed with about VDD/212
 * An 8:1 divider loaded by a 19:1 divider of quarter-value units gives 0.094
 * and then 0.0047 of the supply, 3.8% of the supply at the drain. The low
-* second string and 100 fF on ref1 bring REF back within a few periods after
-* the comparator's kick, which takes it some 0.2 V below its level.
+* second string and 100 fF on ref1 refill REF within a few periods.
 xm_ref_head ref_top en_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr_ref_a1 ref_top ref_a1 VSS sky130_fd_pr__res_high_po w=0.35 l=5
 xr_ref_a2 ref_a1 ref_a2 VSS sky130_fd_pr__res_high_po w=0.35 l=5

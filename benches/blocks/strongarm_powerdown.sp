@@ -21,7 +21,7 @@ CLOAD det 0 10f
 
 .control
 set num_threads=1
-save i(VDD) v(det) v(xdut.tail) v(xdut.latch_p) v(xdut.latch_m)
+save i(VDD) v(det) v(xdut.tail) v(xdut.pre_tail) v(xdut.out_p) v(xdut.out_m)
 tran 10p 60n
 
 * The average over whole clock periods includes the clock's coupling charge, which returns.
@@ -29,11 +29,12 @@ meas tran idd avg i(VDD) from=20.0n to=59.342n
 meas tran idd_peak max i(VDD) from=20n to=60n
 meas tran idd_min min i(VDD) from=20n to=60n
 meas tran tail_max max v(xdut.tail) from=20n to=60n
-meas tran latch_p_min min v(xdut.latch_p) from=20n to=60n
-meas tran latch_m_min min v(xdut.latch_m) from=20n to=60n
+meas tran pre_tail_max max v(xdut.pre_tail) from=20n to=60n
+meas tran latch_p_min min v(xdut.out_p) from=20n to=60n
+meas tran latch_m_min min v(xdut.out_m) from=20n to=60n
 let leakage_na = -idd*1e9
 echo "power-down supply current $&leakage_na nA at ff 85 C"
-echo "latch nodes stay at least $&latch_p_min V and $&latch_m_min V, tail at most $&tail_max V"
+echo "latch nodes stay at least $&latch_p_min V and $&latch_m_min V, tail at most $&tail_max V, preamplifier tail at most $&pre_tail_max V"
 if leakage_na lt 1000
   echo "power-down current pass"
 else

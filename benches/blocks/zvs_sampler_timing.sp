@@ -46,7 +46,7 @@ BDRAIN drain_src 0 V = 'u(v(x1) - pi) * {vsupply}*pi*(v(x1) - 1.5*pi - 0.5*pi*co
 RDRAIN drain_src drain 5
 
 * sampler P lets go as gate_p turns its switch on, so its edge is gate_n
-XSAMPLE vdd 0 en drain gate_n hold ref zvs_sampler
+XSAMPLE vdd 0 en drain gate_n gate_p hold ref zvs_sampler
 XCOMPARE vdd 0 en clk hold ref det strongarm
 CDET det 0 5f
 

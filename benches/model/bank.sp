@@ -26,8 +26,8 @@ xload_p vdd drv_p spiral
 xload_n vdd drv_n spiral
 xtune_p drv_p drv_mid spiral
 xtune_n drv_mid drv_n spiral
-xsample_p vdd 0 en drain_p gate_n hold_p ref_p zvs_sampler
-xsample_n vdd 0 en drain_n gate_p hold_n ref_n zvs_sampler
+xsample_p vdd 0 en drain_p gate_n gate_p hold_p ref_p zvs_sampler
+xsample_n vdd 0 en drain_n gate_p gate_n hold_n ref_n zvs_sampler
 xmatch drain_p drain_n out 0 balun_match
 rload out 0 50
 rfeed_p vdd drain_p 1meg

@@ -377,3 +377,36 @@ The first sign-off run of the planted VG_SW header fault did not count it as cau
 ### Logic bench followed the model's fitted defaults
 
 The logic bench's plant files set the drain capacitance, the turn-on voltage's fit and the detector, but not the wake's time constants. When the model's defaults were refitted at tt (dead time 9.9 ns, bias time constant 8.3 ns, envelope exponent 0.2), the plant's envelope had not settled at the first read edge in a few cases, so the turn-on voltage read slightly high and one sweep case and the 1.62 V case ended one code off the bench's expectation (6 failed checks in sweep 0 alone). The plant files now give every time constant (drain 2 ns, dead time 1 ns, bias and envelope 3 ns, exponent 1), so the cases no longer depend on the model's defaults, and the bench is back to 72 cases with no failure.
+
+## Detector, fourth cut
+
+The comparator now has a continuous preamplifier and isolated latch inputs, and the sampler takes back its gate's feedthrough with a MIM copy of its own switch gate. Sweep figures in this section come from `signoff sim signoff/reclatch.toml sweep --samples 0` at each corner (drawn core extracted, samplers, comparators and bias cell schematic), and block figures from decks run by hand around the schematic blocks at tt.
+
+| Corner | sample_error (% of supply) | Lead (ps) | Held minus drain, code 0 to 15 (% of supply) |
+|---|---|---|---|
+| tt | 34.8 (160.0 before) | 6.4 to 7.7 (7.2 to 14.0) | +4.9 to +34.6 |
+| ss_cold | 42.8 (165.3) | 3.8 to 5.0 (3.3 to 9.2) | +17.1 to +42.8 |
+| ss_hot | 49.7 (159.0) | 3.3 to 5.2 (3.9 to 12.2) | +21.9 to +49.7 |
+| ff_cold | 15.0 (143.1) | 11.7 to 13.1 (13.5 to 20.9) | -14.9 to +12.8 |
+
+The held value now moves with the drain and no longer jumps after each decision, but it is still 15 to 50% of the supply off, and the lead is still too long at ff_cold. Both rows stay open.
+
+### Comparator kick reached the holds and the tap
+
+The latch's input pair (32 um2 a side, about 180 fF of gate) sat on HOLD and REF. Each time its tail switched on it kicked both by about +0.43 V, and the kick went on through the transfer switch into the first hold and, when the sampling switch next conducted, into the tap. At ff_cold the tap then read up to 0.15 V high for two periods after each decision, which moved the lead from 14.5 to 19.8 ps within one code and gave most of the old sample_error. A PMOS pair of 16 um2 a side with 18 kohm loads now sits between the holds and the latch, and the latch inputs are cut from the pair's outputs by two minimum switches while the latch decides, each holding its value on a 35 fF MIM. The latch pair is one finger a side. With the holds refreshed through 5 kohm, the kick went from +0.41 / -0.50 V to +2.4 / -3.1 mV (kick deck, schematic, tt). With a preamplifier alone and no isolation the kick was still +72 / -103 mV, because the latch kicked the pair's outputs by 0.9 V and the pair's gate-drain overlap carried a tenth of that back.
+
+### Preamplifier too slow and slow to wake
+
+The first preamplifier had 31.5 kohm loads with 100 fF on each output, a time constant near 6 ns, so in the delay bench its decisions followed the input of the clock period before. With a 100 kohm bias string the first decision after EN also came 15 ns late. The loads are now 18 kohm with no added capacitance, the tail current is doubled, and the bias string is 50 kohm, so 1 mV decides in 1.9 ns and the first decision is on time. The offset bench gives 2.42 mV of sigma over 32 seeds (mean -0.17 mV) against 2.5 mV, up from 2.0 mV, and the residual offset at nominal models is within 0.25 mV, so the delay bench's 0.1 mV cases no longer pass. The pd bench gives 1.89 uA at ff_cold and 85 C, as before.
+
+### First hold pulled below the tap as the switch let go
+
+With the kick gone, the first hold was seen to fall 0.16 V below the tap by turn-on at tt (the tap 0.20 V, the first hold 0.04 V), and then to swing with track through the rest of the hold phase. track falls about 25 mV/ps through the turn-off, and the 96 um switch's overlap and channel charge couple about 0.3 of it onto each side. The square-wave dummy that was meant to take this back switched at the wrong time and was removed with its inverter. A MIM from the sampler's own switch gate (new port GATE, which swings against track) now goes onto the first hold and onto the tap. At tt and codes 0 and 1 the held value read -50% of the supply with 4 um squares, +5% with 4.8 um and +55% with 5.5 um, and +97% with 5.5 um on the first hold and 4 um on the tap, so the first hold's MIM sets the balance. 4.8 um was kept. The balance is sharp, and a MIM against a transistor's overlap does not follow the kit's capacitor corners, so this is a trim, not a match.
+
+### Held value drifts with the code and the corner
+
+With 4.8 um the error at tt grows steadily from +5% at code 0 to +35% at code 15, while the turn-on voltage falls from 110 to 92%, at ss_cold from +17 to +43% and at ss_hot from +22 to +50%. At ff_cold it runs from -15 to +13%. The error also follows the lead (it is higher where the sampler opens closer to turn-on), so part of it is the drain's slope near turn-on (12 to 28 mV/ps at the drain at tt) and part is the cancellation's dependence on the gate waveform, which the bank code changes through the switch's gate-drain capacitance. A fix needs a cancellation that does not rest on a MIM against the switch's overlap, for example a matched device driven by the own gate on the same level as track, and a transfer that closes just before the sampling switch conducts again, where track and the own gate are back at their turn-off values. Neither was tried.
+
+### Lead still too long at ff_cold
+
+Without the kick the lead is steady within each corner (about 1.3 ps over all codes), but it is 3.8 to 5.0 ps at ss_cold, 3.3 to 5.2 ps at ss_hot, 6.4 to 7.7 ps at tt and 11.7 to 13.1 ps at ff_cold, so only ff_cold misses the 8 ps. The opposite gate is not the mirror of the own gate about VG_SW. At turn-on it stands 0.26 to 0.32 V above 2 VG_SW - Vth at ss_cold, 0.13 to 0.20 V at tt and -0.04 to +0.04 V at ff_cold (sweeps before this cut), because the gates' common mode carries even harmonics that the weak driver at 1.62 V makes larger. The level needed for a 5 ps lead is then Vth - 0.10 V at ss_cold and tt but Vth - 0.01 V at ff_cold, while the present level sits at Vth - 0.07, - 0.15 and - 0.22 V. xr_early alone moves the level down by about 0.26 V for each volt of supply, the wrong way for this spread. A level without xr_early and with a larger copy device was estimated from these figures to give about 0 to 2 ps at ss and 6 to 8 ps at ff_cold, too close to sampling late, so it was not tried. A lasting fix takes the turn-off from the own gate or corrects the level by the gates' common mode at turn-on.
