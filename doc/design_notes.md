@@ -410,3 +410,7 @@ With 4.8 um the error at tt grows steadily from +5% at code 0 to +35% at code 15
 ### Lead still too long at ff_cold
 
 Without the kick the lead is steady within each corner (about 1.3 ps over all codes), but it is 3.8 to 5.0 ps at ss_cold, 3.3 to 5.2 ps at ss_hot, 6.4 to 7.7 ps at tt and 11.7 to 13.1 ps at ff_cold, so only ff_cold misses the 8 ps. The opposite gate is not the mirror of the own gate about VG_SW. At turn-on it stands 0.26 to 0.32 V above 2 VG_SW - Vth at ss_cold, 0.13 to 0.20 V at tt and -0.04 to +0.04 V at ff_cold (sweeps before this cut), because the gates' common mode carries even harmonics that the weak driver at 1.62 V makes larger. The level needed for a 5 ps lead is then Vth - 0.10 V at ss_cold and tt but Vth - 0.01 V at ff_cold, while the present level sits at Vth - 0.07, - 0.15 and - 0.22 V. xr_early alone moves the level down by about 0.26 V for each volt of supply, the wrong way for this spread. A level without xr_early and with a larger copy device was estimated from these figures to give about 0 to 2 ps at ss and 6 to 8 ps at ff_cold, too close to sampling late, so it was not tried. A lasting fix takes the turn-off from the own gate or corrects the level by the gates' common mode at turn-on.
+
+### Search ends at code 0 at tt
+
+With the held value now above the reference at every code, `signoff sim signoff/reclatch.toml tx --corner tt --samples 0` ends at codes 0 and 0 (done at 78.6 ns), with 14.3 dBm, 10.2% PAE and the turn-on voltage at 109% of the supply. This is what the search does with a detector that reads the drain as high (see "Search moves the code away from zero-voltage switching"). The earlier codes 14 and 14 came from the detector's error, so row function_tt, which they met, is now missed. The gate rows still hold there (1.40 V below and 1.52 V above the threshold, 52.9% duty), the start bench settles in 21.3 ns at ss_hot, and the pd bench gives 1.12 uA at ss_hot.
