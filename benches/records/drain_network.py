@@ -30,7 +30,7 @@ CASES = {
     "kit_switch_400um": dict(switch="kit", width=400, feed="spiral", load="balun", codes="0,5,10,15"),
     "kit_switch_60ps": dict(switch="kit", feed="spiral", load="balun", codes="5,10,15", edge=60e-12),
     "kit_switch_120ps": dict(switch="kit", feed="spiral", load="balun", codes="5,10,15", edge=120e-12),
-    "kit_switch_ip_edges": dict(switch="kit", feed="spiral", load="balun", codes="0,5,10,15",
+    "kit_switch_120ps_1v7": dict(switch="kit", feed="spiral", load="balun", codes="0,5,10,15",
                                 edge=120e-12, high=1.7, duties="0.5"),
 }
 
