@@ -11,7 +11,8 @@ The changes made while building the revision (a limiter ahead of the driver
 pair, a native follower for VG_SW, the sampler's edge from the opposite
 output, a 1/8 divider, the transformer's values, a 700 um switch) had a fresh
 review of their own by calculation (CH1 to CH7), and the changes made after
-that a second one (CH8 to CH11). M1 was found later by the real-number model.
+that a second one (CH8 to CH11). M1 was found later by the real-number model,
+and M2 by the drain network record.
 
 .. list-table::
    :header-rows: 1
@@ -321,8 +322,25 @@ that a second one (CH8 to CH11). M1 was found later by the real-number model.
        spirals and balun-match and the kit's switch (design notes, "How close
        the drain network can come to zero-voltage switching"), so neither
        polarity can tune it. The plan's polarity stays, because it is the one
-       that converges on a bank whose range brackets the optimum.
+       that converges on a bank whose range brackets the optimum. With the
+       fourth detector cut the held value reads the drain high at every code,
+       and the search ends at code 0 on both sides at tt.
      - model bench (codes picked), row function
+   * - M2
+     - The plan sets the drain network for the lossless parallel-circuit
+       Class-E (62 ohm, q = 1.41, 0.72 pF). With the specified spirals' loss,
+       a balun-match of the same Q, and the junction capacitance, on-resistance
+       and gate-drain overlap of a g5v0d10v5 switch, the drain no longer rings
+       back to zero at any shunt capacitance, on-share or gate edge in the
+       gate rows' range: 55% of the supply at best with an ideal switch on
+       the real network, 91% with the kit's switch. Found by the drain network
+       record.
+     - blocks von, von_bracket, function
+     - Open, and out of reach within the plan's network and device. Reaching
+       zero needs a network set for the real losses (for example an excess
+       reactance in the load, which the balun-match rows now hold within
+       6.2 ohm), and that is a change of the plan.
+     - drain network record, rows von, von_bracket and function
 
 The first cut's departures from the plan (a 1 mm switch, VG_SW above the
 threshold, a replica without a follower, the 160 ohm lattice and a threshold at

@@ -380,21 +380,22 @@ The logic bench's plant files set the drain capacitance, the turn-on voltage's f
 
 ## How close the drain network can come to zero-voltage switching
 
-Four gate drives and three detector cuts have not brought the turn-on voltage below 90% of the supply, so we asked how close this drain network can come at all. The drain network record (`benches/records/drain_network.py`, runs at commit 8a6a749, schematic) drives the switch gates from a bench source through 5 ohm, with 30 ps edges from 1 V below to 2 V above the switch threshold, and adds one real part at a time to the textbook circuit. The ideal switch and the ideal load in the first cases are bounds, not the IP. Figures are at tt, the turn-on voltage on side P at the instant the gate rises through the threshold, and the best point over the shunt capacitance (or bank code) and the switch's on-share of the period (0.45, 0.5 and 0.55).
+Four gate drives and four detector cuts have not brought the turn-on voltage below 90% of the supply, so we asked how close this drain network can come at all. The drain network record (`benches/records/drain_network.py`, schematic, tables in `benches/records/README.md`) drives both switch gates from a bench source through 5 ohm, from 1 V below the switch threshold to 2 V above it, with 30 ps edges, and adds one real part at a time to the textbook circuit. The ideal switch and the ideal load of the first cases are bounds, not the IP. The gate is above the threshold for 45, 50 or 55% of the period, which is the range of row gate_duty. The turn-on voltage is read on side P where the gate rises through the threshold.
 
-| Case | What is real | Best turn-on (% VDD) | At 50% on | Pout (dBm) | Drain efficiency (%) |
-|---|---|---|---|---|---|
-| textbook | ideal 0.5 ohm switch, lossless 2.97 nH feeds, 62 ohm behind a tank of Q 10 | 4 (0.72 pF) | 4 | 21.4 | 97 |
-| losses | the spiral model as feed, a 5 ohm switch | 17 (0.4 pF, 55% on) | 45 | 19.4 | 55 |
-| balun | and the balun-match with its 50 ohm load | 55 (0.5 pF, 55% on) | 59 | 17.8 | 43 |
-| device capacitance | and a quiet 600 um g5v0d10v5 device and the bank at its codes | 70 (code 5, 55% on) | 71 | 17.6 | 40 |
-| kit switch | the 600 um switch itself, driven by the bench gate | 100 (code 15) | 100 | 17.0 | 43 |
-| kit switch, 400 um | a narrower switch | 98 (code 15, 55% on) | 99 | 16.2 | 36 |
-| kit switch, IP's edges | 120 ps edges and 1.7 V above the threshold, as the latch driver gives | 93 (code 15) | 93 | 15.6 | 38 |
+| Case (tt) | What is real | Best turn-on (% VDD) | Pout (dBm) | Drain efficiency (%) |
+|---|---|---|---|---|
+| textbook | ideal 0.5 ohm switch, lossless 2.97 nH feeds, 62 ohm behind a tank of Q 10 | 1 (0.72 pF, 50%) | 21.4 | 97 |
+| losses | the spiral model as feed, a 5 ohm switch | 30 (0.5 pF, 55%) | 19.2 | 58 |
+| balun | and the balun-match with its 50 ohm load | 55 (0.5 pF, 55%) | 17.7 | 43 |
+| device capacitance | and a quiet 600 um g5v0d10v5 device and the bank at its codes | 71 (codes 5 and 10, 55%) | 17.5 | 40 to 42 |
+| kit switch | the 600 um switch itself under the bench gate | 98 (code 15, 50%) | 16.7 | 43 |
+| kit switch, 400 um | a narrower switch | 97 (code 15, 55%) | 16.1 | 36 |
 
-The textbook case lands on the parallel-circuit Class-E solution (q = 1.41, 0.72 pF for 62 ohm), so the record measures what it should. Each real part then moves the best point away from zero. The spirals' 3.49 ohm and the switch's on-resistance take energy out of the drain's ring, so it no longer swings back to zero by the end of the off half. The balun-match presents 62 ohm at the carrier within its rows, but its Q of 13 windings add about 1.2 dB of loss and its impedance at the harmonics is tens of ohms of reactance rather than the open circuit that the textbook assumes. The switch's own junction capacitance is large at low drain voltage, so the last part of the ring slows just where it should reach zero. Last, the real device conducts hard only about 0.6 V above its threshold, so it turns on late and off early, and its 0.19 pF of gate-drain overlap kicks the drain by a few tenths of a volt at each edge. With every real part the drain at turn-on stays at or above the supply for every code and on-share tried, even with a gate far better than the latch driver gives. With the IP's own edges the record gives 93% at code 15 and 15.6 dBm, close to the transistor figures of the whole amplifier (92 to 94%, 15.1 dBm at tt), so the record and the IP agree on where the drain sits.
+The textbook case lands on the parallel-circuit Class-E solution (q = 1.41, 0.72 pF for 62 ohm), so the record measures what it should. Each real part then moves the best point away from zero. The spirals' 3.49 ohm and the switch's on-resistance take energy out of the drain's ring, so it no longer swings back to zero by the end of the off half. The balun-match presents 62 ohm at the carrier within its rows, but its windings of Q 13 lose about 1.2 dB and its impedance at the harmonics is a few hundred ohms of reactance rather than the open circuit that the textbook assumes. The switch's junction capacitance is large at low drain voltage, so the last part of the ring slows just where it should reach zero, and code 0 already holds more capacitance than the lossy network's best point (about 0.5 pF). Last, the real device conducts hard only some 0.6 V above its threshold, so it turns on late and off early, and its 0.19 pF of gate-drain overlap kicks the drain at each edge. With every real part the drain at turn-on stays at 91% of the supply or more at every code, share and edge rate tried at tt, ss_hot and ff_cold (30, 60 and 120 ps edges), so the turn-on voltage rows are out of reach for this network whatever the bank and the gate drive do.
 
-What this means for the rows. The turn-on voltage can't reach 15% of the supply with the specification's spirals, a 62 ohm load whose reactance is held within 6.2 ohm, and a g5v0d10v5 switch, whatever the bank and the gate drive do, so von, von_mismatch and von_bracket are out of reach by this analysis. The search has no zero to find either, so with a detector that reads the drain it ends at one end of the bank, and row function (codes 1 to 14) can't be met by a search on the turn-on voltage. The output power is not bounded in the same way. With an ideal gate drive the kit switch gives 17.0 to 17.4 dBm at tt, so pout_typ needs a gate drive close to that bench's (2 V above the threshold with 30 ps edges) rather than the 1.2 to 2.0 V and 73 ps edges that the latch driver gives. The drain efficiency is at most 43% at tt, so a PAE of 20% at 17 dBm leaves the driver and bias at most about 130 mW, against 173 mW now. At ss_hot the same bench gate gives at most 15.6 dBm and 37% (103% at best), and at ff_cold 19.0 dBm and 50% (95% at best). So at ss_hot the switch just reaches the 15 dBm row even with the ideal gate, and a PAE of 20% there would leave the driver and bias about 75 mW against 112 mW now. With the IP's edges the bench gives 13.6 dBm at ss_hot, so the latch driver's edges alone cost about 2 dB there.
+The output power is not bounded as hard. Within the gate_duty row the kit switch gives at most 17.2 dBm at tt, 15.4 dBm at ss_hot and 18.8 dBm at ff_cold with the 30 ps gate, 16.8, 15.0 and 18.4 dBm with 60 ps edges, and 15.6, 13.7 and 17.4 dBm with 120 ps edges. A trapezoid of 30 or 60 ps takes 18 or 36 ps from 20 to 80%, so pout_typ and pout are within reach only with a gate 2 V above the threshold whose edges are two to four times steeper than the latch driver gives (73 ps from 20 to 80% at tt). The drain efficiency is at most 43% at tt and 37% at ss_hot. At the bounds above, a PAE of 20% leaves the driver and bias about 130 mW at tt and 75 mW at ss_hot, against 173 and 112 mW now for a weaker gate.
+
+The search has no zero to find, so with a detector that reads the drain it ends at one end of the bank whatever its polarity, and row function (both codes within 1 to 14) is out of reach by the same analysis. Row von_bracket asks for code 0 and code 15 on opposite sides of zero, which needs a zero.
 
 ## Detector, fourth cut
 

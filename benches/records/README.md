@@ -245,137 +245,196 @@ across the driver outputs.
 ## Drain network
 
 `drain_network.py` writes each deck itself. Both switch gates are driven from a
-bench source through 5 ohm with 30 ps edges, from 1 V below to 2 V above the
-switch threshold (found at the corner from one finger, 100 nA a square at
-0.1 V), with the given on-share of the period. The first four cases replace
-the switch by an ideal 0.5 or 5 ohm switch, and the first three also the bank
-by an ideal drain capacitance. These are bounds for the network, not the IP. The case
-`textbook` also replaces the feeds by lossless 2.97 nH and the balun-match by
-62 ohm behind a tank of Q 10 on each side. Each point is 40 ns, and the figures
-come from the last 8 carrier periods, with the turn-on voltage read on side P.
-The tables below are the runner's output at commit 8a6a749, run with
-`--jobs 3` at tt and with `--cases kit_switch,kit_switch_ip_edges` at ss_hot
-and ff_cold. The design notes discuss them.
+bench source through 5 ohm, from 1 V below the switch threshold (found at the
+corner from one finger, 100 nA a square at 0.1 V) to 2 V above it, with
+trapezoid edges of 30 ps unless the case names others. The gate is above the
+threshold for the given share of the period. The first four cases replace the
+switch by an ideal 0.5 or 5 ohm switch, and the first three also the bank by
+an ideal drain capacitance. These are bounds for the network, not the IP. The
+case `textbook` also replaces the feeds by lossless 2.97 nH and the
+balun-match by 62 ohm behind a tank of Q 10 on each side. Each point is 40 ns,
+and the figures come from the last 8 carrier periods, with the turn-on voltage
+read on side P.
 
-| corner | case | duty | drain C (pF) or code | von (% VDD) | Pout (dBm) | drain eff. (%) | drain peak (V) |
+The tables below are the runner's output at commit 3f86d77 (`--jobs 3` at tt,
+and `--cases kit_switch,kit_switch_60ps,kit_switch_120ps,kit_switch_ip_edges`
+at ss_hot and ff_cold). The last case was run again at each corner after it was
+renamed `kit_switch_120ps_1v7` (commit b168cb6), with the same figures. The
+design notes discuss them.
+
+| corner | case | gate above threshold (%) | drain C (pF) or code | von (% VDD) | Pout (dBm) | drain eff. (%) | drain peak (V) |
 |---|---|---|---|---|---|---|---|
-| tt | textbook | 0.45 | 0.5 | 86 | 22.7 | 95 | 8.95 |
-| tt | textbook | 0.45 | 0.6 | 16 | 22.1 | 97 | 7.65 |
-| tt | textbook | 0.45 | 0.72 | 9 | 21.4 | 97 | 6.57 |
-| tt | textbook | 0.45 | 0.85 | 31 | 20.9 | 97 | 5.82 |
-| tt | textbook | 0.5 | 0.5 | -42 | 22.8 | 96 | 9.04 |
-| tt | textbook | 0.5 | 0.6 | -37 | 22.0 | 97 | 7.60 |
-| tt | textbook | 0.5 | 0.72 | 4 | 21.4 | 97 | 6.60 |
-| tt | textbook | 0.5 | 0.85 | 51 | 21.0 | 96 | 5.92 |
-| tt | textbook | 0.55 | 0.5 | -95 | 22.4 | 95 | 8.74 |
-| tt | textbook | 0.55 | 0.6 | -29 | 21.8 | 97 | 7.47 |
-| tt | textbook | 0.55 | 0.72 | 42 | 21.5 | 97 | 6.63 |
-| tt | textbook | 0.55 | 0.85 | 103 | 21.3 | 93 | 6.13 |
-| tt | losses | 0.45 | 0.3 | 271 | 16.9 | 41 | 7.01 |
-| tt | losses | 0.45 | 0.4 | 163 | 18.4 | 52 | 6.37 |
-| tt | losses | 0.45 | 0.5 | 95 | 18.7 | 57 | 5.77 |
-| tt | losses | 0.45 | 0.6 | 68 | 18.6 | 60 | 5.28 |
-| tt | losses | 0.45 | 0.7 | 63 | 18.5 | 62 | 4.91 |
-| tt | losses | 0.45 | 0.8 | 69 | 18.4 | 63 | 4.62 |
-| tt | losses | 0.5 | 0.3 | 192 | 18.7 | 47 | 7.50 |
-| tt | losses | 0.5 | 0.4 | 82 | 19.1 | 55 | 6.60 |
-| tt | losses | 0.5 | 0.5 | 45 | 19.1 | 58 | 5.89 |
-| tt | losses | 0.5 | 0.6 | 45 | 18.9 | 60 | 5.37 |
-| tt | losses | 0.5 | 0.7 | 60 | 18.8 | 62 | 5.00 |
-| tt | losses | 0.5 | 0.8 | 78 | 18.7 | 61 | 4.72 |
-| tt | losses | 0.55 | 0.3 | 76 | 19.4 | 50 | 7.80 |
-| tt | losses | 0.55 | 0.4 | 17 | 19.4 | 55 | 6.69 |
-| tt | losses | 0.55 | 0.5 | 26 | 19.2 | 58 | 5.94 |
-| tt | losses | 0.55 | 0.6 | 53 | 19.1 | 60 | 5.45 |
-| tt | losses | 0.55 | 0.7 | 82 | 19.0 | 59 | 5.11 |
-| tt | losses | 0.55 | 0.8 | 108 | 18.9 | 58 | 4.86 |
-| tt | balun | 0.45 | 0.3 | 135 | 15.8 | 32 | 6.80 |
-| tt | balun | 0.45 | 0.4 | 115 | 16.7 | 38 | 6.15 |
-| tt | balun | 0.45 | 0.5 | 82 | 17.1 | 43 | 5.57 |
-| tt | balun | 0.45 | 0.6 | 65 | 17.2 | 45 | 5.11 |
-| tt | balun | 0.45 | 0.7 | 63 | 17.2 | 47 | 4.75 |
-| tt | balun | 0.45 | 0.8 | 70 | 17.1 | 47 | 4.47 |
-| tt | balun | 0.5 | 0.3 | 127 | 16.9 | 35 | 6.90 |
-| tt | balun | 0.5 | 0.4 | 86 | 17.4 | 40 | 6.24 |
-| tt | balun | 0.5 | 0.5 | 61 | 17.6 | 43 | 5.65 |
-| tt | balun | 0.5 | 0.6 | 59 | 17.5 | 45 | 5.18 |
-| tt | balun | 0.5 | 0.7 | 70 | 17.5 | 46 | 4.83 |
-| tt | balun | 0.5 | 0.8 | 86 | 17.4 | 46 | 4.58 |
-| tt | balun | 0.55 | 0.3 | 102 | 17.6 | 36 | 7.21 |
-| tt | balun | 0.55 | 0.4 | 60 | 17.8 | 40 | 6.42 |
-| tt | balun | 0.55 | 0.5 | 55 | 17.8 | 43 | 5.78 |
-| tt | balun | 0.55 | 0.6 | 71 | 17.8 | 44 | 5.32 |
-| tt | balun | 0.55 | 0.7 | 93 | 17.7 | 44 | 5.00 |
-| tt | balun | 0.55 | 0.8 | 116 | 17.6 | 43 | 4.78 |
-| tt | device_capacitance | 0.45 | code 0 | 105 | 16.6 | 37 | 5.78 |
-| tt | device_capacitance | 0.45 | code 5 | 91 | 16.8 | 40 | 5.39 |
-| tt | device_capacitance | 0.45 | code 10 | 80 | 16.9 | 41 | 5.09 |
-| tt | device_capacitance | 0.45 | code 15 | 75 | 16.9 | 43 | 4.84 |
-| tt | device_capacitance | 0.5 | code 0 | 86 | 17.2 | 39 | 5.87 |
-| tt | device_capacitance | 0.5 | code 5 | 75 | 17.3 | 40 | 5.49 |
-| tt | device_capacitance | 0.5 | code 10 | 71 | 17.3 | 42 | 5.18 |
-| tt | device_capacitance | 0.5 | code 15 | 72 | 17.3 | 43 | 4.93 |
-| tt | device_capacitance | 0.55 | code 0 | 71 | 17.6 | 39 | 6.06 |
-| tt | device_capacitance | 0.55 | code 5 | 70 | 17.6 | 40 | 5.65 |
-| tt | device_capacitance | 0.55 | code 10 | 75 | 17.6 | 41 | 5.33 |
-| tt | device_capacitance | 0.55 | code 15 | 84 | 17.6 | 42 | 5.09 |
-| tt | kit_switch | 0.45 | code 0 | 135 | 15.7 | 36 | 5.72 |
-| tt | kit_switch | 0.45 | code 5 | 117 | 16.1 | 38 | 5.35 |
-| tt | kit_switch | 0.45 | code 10 | 104 | 16.3 | 41 | 5.05 |
-| tt | kit_switch | 0.45 | code 15 | 100 | 16.5 | 43 | 4.80 |
-| tt | kit_switch | 0.5 | code 0 | 118 | 16.6 | 38 | 5.68 |
-| tt | kit_switch | 0.5 | code 5 | 105 | 16.8 | 40 | 5.33 |
-| tt | kit_switch | 0.5 | code 10 | 101 | 16.9 | 42 | 5.05 |
-| tt | kit_switch | 0.5 | code 15 | 100 | 17.0 | 43 | 4.81 |
-| tt | kit_switch | 0.55 | code 0 | 106 | 17.2 | 39 | 5.75 |
-| tt | kit_switch | 0.55 | code 5 | 105 | 17.3 | 41 | 5.40 |
-| tt | kit_switch | 0.55 | code 10 | 107 | 17.3 | 42 | 5.12 |
-| tt | kit_switch | 0.55 | code 15 | 114 | 17.4 | 43 | 4.89 |
-| tt | kit_switch_400um | 0.45 | code 0 | 159 | 13.6 | 26 | 5.97 |
-| tt | kit_switch_400um | 0.45 | code 5 | 144 | 14.2 | 29 | 5.54 |
-| tt | kit_switch_400um | 0.45 | code 10 | 126 | 14.7 | 32 | 5.17 |
-| tt | kit_switch_400um | 0.45 | code 15 | 111 | 15.1 | 35 | 4.87 |
-| tt | kit_switch_400um | 0.5 | code 0 | 146 | 14.8 | 29 | 5.85 |
-| tt | kit_switch_400um | 0.5 | code 5 | 126 | 15.3 | 32 | 5.43 |
-| tt | kit_switch_400um | 0.5 | code 10 | 110 | 15.6 | 34 | 5.09 |
-| tt | kit_switch_400um | 0.5 | code 15 | 99 | 15.8 | 36 | 4.81 |
-| tt | kit_switch_400um | 0.55 | code 0 | 129 | 15.7 | 31 | 5.77 |
-| tt | kit_switch_400um | 0.55 | code 5 | 110 | 16.0 | 33 | 5.38 |
-| tt | kit_switch_400um | 0.55 | code 10 | 100 | 16.1 | 35 | 5.07 |
-| tt | kit_switch_400um | 0.55 | code 15 | 98 | 16.2 | 36 | 4.81 |
-| tt | kit_switch_ip_edges | 0.5 | code 0 | 107 | 14.9 | 32 | 4.73 |
-| tt | kit_switch_ip_edges | 0.5 | code 5 | 98 | 15.2 | 34 | 4.53 |
-| tt | kit_switch_ip_edges | 0.5 | code 10 | 94 | 15.4 | 36 | 4.34 |
-| tt | kit_switch_ip_edges | 0.5 | code 15 | 93 | 15.6 | 38 | 4.19 |
-| ss_hot | kit_switch | 0.45 | code 0 | 129 | 14.2 | 32 | 4.86 |
-| ss_hot | kit_switch | 0.45 | code 5 | 113 | 14.5 | 34 | 4.50 |
-| ss_hot | kit_switch | 0.45 | code 10 | 104 | 14.6 | 35 | 4.20 |
-| ss_hot | kit_switch | 0.45 | code 15 | 103 | 14.7 | 37 | 3.96 |
-| ss_hot | kit_switch | 0.5 | code 0 | 113 | 15.0 | 33 | 4.80 |
-| ss_hot | kit_switch | 0.5 | code 5 | 104 | 15.1 | 35 | 4.46 |
-| ss_hot | kit_switch | 0.5 | code 10 | 105 | 15.2 | 36 | 4.18 |
-| ss_hot | kit_switch | 0.5 | code 15 | 107 | 15.2 | 37 | 3.96 |
-| ss_hot | kit_switch | 0.55 | code 0 | 104 | 15.5 | 34 | 4.81 |
-| ss_hot | kit_switch | 0.55 | code 5 | 108 | 15.6 | 35 | 4.48 |
-| ss_hot | kit_switch | 0.55 | code 10 | 114 | 15.6 | 36 | 4.21 |
-| ss_hot | kit_switch | 0.55 | code 15 | 122 | 15.6 | 37 | 4.00 |
-| ss_hot | kit_switch_ip_edges | 0.5 | code 0 | 102 | 13.0 | 27 | 3.97 |
-| ss_hot | kit_switch_ip_edges | 0.5 | code 5 | 95 | 13.3 | 29 | 3.75 |
-| ss_hot | kit_switch_ip_edges | 0.5 | code 10 | 94 | 13.5 | 31 | 3.57 |
-| ss_hot | kit_switch_ip_edges | 0.5 | code 15 | 95 | 13.6 | 32 | 3.44 |
-| ff_cold | kit_switch | 0.45 | code 0 | 137 | 17.2 | 40 | 6.71 |
-| ff_cold | kit_switch | 0.45 | code 5 | 121 | 17.6 | 43 | 6.38 |
-| ff_cold | kit_switch | 0.45 | code 10 | 107 | 17.8 | 46 | 6.08 |
-| ff_cold | kit_switch | 0.45 | code 15 | 100 | 18.0 | 49 | 5.82 |
-| ff_cold | kit_switch | 0.5 | code 0 | 121 | 18.1 | 43 | 6.71 |
-| ff_cold | kit_switch | 0.5 | code 5 | 110 | 18.4 | 46 | 6.39 |
-| ff_cold | kit_switch | 0.5 | code 10 | 100 | 18.5 | 48 | 6.11 |
-| ff_cold | kit_switch | 0.5 | code 15 | 95 | 18.6 | 50 | 5.86 |
-| ff_cold | kit_switch | 0.55 | code 0 | 108 | 18.8 | 45 | 6.87 |
-| ff_cold | kit_switch | 0.55 | code 5 | 103 | 18.9 | 47 | 6.53 |
-| ff_cold | kit_switch | 0.55 | code 10 | 101 | 19.0 | 49 | 6.24 |
-| ff_cold | kit_switch | 0.55 | code 15 | 105 | 19.0 | 50 | 5.99 |
-| ff_cold | kit_switch_ip_edges | 0.5 | code 0 | 111 | 16.8 | 38 | 5.63 |
-| ff_cold | kit_switch_ip_edges | 0.5 | code 5 | 101 | 17.1 | 40 | 5.45 |
-| ff_cold | kit_switch_ip_edges | 0.5 | code 10 | 95 | 17.3 | 43 | 5.27 |
-| ff_cold | kit_switch_ip_edges | 0.5 | code 15 | 92 | 17.5 | 44 | 5.12 |
+| tt | textbook | 45.0 | 0.5 | 158 | 22.2 | 91 | 8.70 |
+| tt | textbook | 45.0 | 0.6 | 59 | 22.0 | 96 | 7.58 |
+| tt | textbook | 45.0 | 0.72 | 26 | 21.3 | 97 | 6.54 |
+| tt | textbook | 45.0 | 0.85 | 33 | 20.8 | 97 | 5.78 |
+| tt | textbook | 50.0 | 0.5 | 14 | 22.9 | 97 | 9.06 |
+| tt | textbook | 50.0 | 0.6 | -18 | 22.1 | 97 | 7.65 |
+| tt | textbook | 50.0 | 0.72 | 1 | 21.4 | 97 | 6.57 |
+| tt | textbook | 50.0 | 0.85 | 38 | 21.0 | 97 | 5.87 |
+| tt | textbook | 55.0 | 0.5 | -81 | 22.7 | 95 | 8.91 |
+| tt | textbook | 55.0 | 0.6 | -41 | 21.9 | 97 | 7.53 |
+| tt | textbook | 55.0 | 0.72 | 18 | 21.4 | 97 | 6.59 |
+| tt | textbook | 55.0 | 0.85 | 74 | 21.2 | 95 | 6.01 |
+| tt | losses | 45.0 | 0.3 | 286 | 15.8 | 37 | 6.74 |
+| tt | losses | 45.0 | 0.4 | 198 | 17.7 | 49 | 6.21 |
+| tt | losses | 45.0 | 0.5 | 125 | 18.3 | 56 | 5.68 |
+| tt | losses | 45.0 | 0.6 | 86 | 18.4 | 60 | 5.23 |
+| tt | losses | 45.0 | 0.7 | 72 | 18.3 | 62 | 4.86 |
+| tt | losses | 45.0 | 0.8 | 71 | 18.2 | 63 | 4.58 |
+| tt | losses | 50.0 | 0.3 | 238 | 17.9 | 45 | 7.28 |
+| tt | losses | 50.0 | 0.4 | 122 | 18.9 | 54 | 6.50 |
+| tt | losses | 50.0 | 0.5 | 67 | 18.9 | 58 | 5.84 |
+| tt | losses | 50.0 | 0.6 | 53 | 18.8 | 61 | 5.33 |
+| tt | losses | 50.0 | 0.7 | 58 | 18.7 | 62 | 4.95 |
+| tt | losses | 50.0 | 0.8 | 71 | 18.5 | 62 | 4.67 |
+| tt | losses | 55.0 | 0.3 | 133 | 19.2 | 49 | 7.68 |
+| tt | losses | 55.0 | 0.4 | 44 | 19.3 | 55 | 6.66 |
+| tt | losses | 55.0 | 0.5 | 30 | 19.2 | 58 | 5.92 |
+| tt | losses | 55.0 | 0.6 | 45 | 19.0 | 60 | 5.41 |
+| tt | losses | 55.0 | 0.7 | 68 | 18.9 | 61 | 5.05 |
+| tt | losses | 55.0 | 0.8 | 91 | 18.8 | 60 | 4.79 |
+| tt | balun | 45.0 | 0.3 | 144 | 15.1 | 31 | 6.81 |
+| tt | balun | 45.0 | 0.4 | 131 | 16.2 | 37 | 6.15 |
+| tt | balun | 45.0 | 0.5 | 98 | 16.8 | 42 | 5.56 |
+| tt | balun | 45.0 | 0.6 | 75 | 17.0 | 45 | 5.09 |
+| tt | balun | 45.0 | 0.7 | 66 | 17.0 | 47 | 4.73 |
+| tt | balun | 45.0 | 0.8 | 68 | 16.9 | 48 | 4.44 |
+| tt | balun | 50.0 | 0.3 | 132 | 16.4 | 34 | 6.82 |
+| tt | balun | 50.0 | 0.4 | 101 | 17.1 | 39 | 6.18 |
+| tt | balun | 50.0 | 0.5 | 70 | 17.4 | 43 | 5.60 |
+| tt | balun | 50.0 | 0.6 | 60 | 17.4 | 45 | 5.14 |
+| tt | balun | 50.0 | 0.7 | 65 | 17.3 | 47 | 4.78 |
+| tt | balun | 50.0 | 0.8 | 76 | 17.2 | 47 | 4.51 |
+| tt | balun | 55.0 | 0.3 | 116 | 17.3 | 36 | 7.05 |
+| tt | balun | 55.0 | 0.4 | 72 | 17.7 | 40 | 6.34 |
+| tt | balun | 55.0 | 0.5 | 55 | 17.7 | 43 | 5.72 |
+| tt | balun | 55.0 | 0.6 | 63 | 17.7 | 45 | 5.25 |
+| tt | balun | 55.0 | 0.7 | 80 | 17.6 | 45 | 4.91 |
+| tt | balun | 55.0 | 0.8 | 100 | 17.5 | 45 | 4.67 |
+| tt | device_capacitance | 45.0 | code 0 | 120 | 16.2 | 36 | 5.77 |
+| tt | device_capacitance | 45.0 | code 5 | 104 | 16.5 | 39 | 5.38 |
+| tt | device_capacitance | 45.0 | code 10 | 91 | 16.6 | 41 | 5.07 |
+| tt | device_capacitance | 45.0 | code 15 | 83 | 16.7 | 42 | 4.82 |
+| tt | device_capacitance | 50.0 | code 0 | 95 | 17.0 | 38 | 5.81 |
+| tt | device_capacitance | 50.0 | code 5 | 81 | 17.1 | 40 | 5.43 |
+| tt | device_capacitance | 50.0 | code 10 | 74 | 17.1 | 42 | 5.12 |
+| tt | device_capacitance | 50.0 | code 15 | 72 | 17.1 | 43 | 4.88 |
+| tt | device_capacitance | 55.0 | code 0 | 77 | 17.5 | 39 | 5.97 |
+| tt | device_capacitance | 55.0 | code 5 | 71 | 17.5 | 40 | 5.57 |
+| tt | device_capacitance | 55.0 | code 10 | 71 | 17.5 | 42 | 5.25 |
+| tt | device_capacitance | 55.0 | code 15 | 76 | 17.5 | 42 | 5.01 |
+| tt | kit_switch | 45.5 | code 0 | 146 | 15.1 | 34 | 5.70 |
+| tt | kit_switch | 45.5 | code 5 | 127 | 15.6 | 37 | 5.34 |
+| tt | kit_switch | 45.5 | code 10 | 112 | 15.9 | 40 | 5.04 |
+| tt | kit_switch | 45.5 | code 15 | 102 | 16.1 | 42 | 4.79 |
+| tt | kit_switch | 50.5 | code 0 | 125 | 16.2 | 37 | 5.70 |
+| tt | kit_switch | 50.5 | code 5 | 109 | 16.5 | 39 | 5.34 |
+| tt | kit_switch | 50.2 | code 10 | 103 | 16.7 | 41 | 5.04 |
+| tt | kit_switch | 50.2 | code 15 | 98 | 16.7 | 43 | 4.80 |
+| tt | kit_switch | 55.8 | code 0 | 111 | 17.0 | 39 | 5.70 |
+| tt | kit_switch | 55.2 | code 5 | 105 | 17.1 | 41 | 5.35 |
+| tt | kit_switch | 55.2 | code 10 | 102 | 17.2 | 42 | 5.07 |
+| tt | kit_switch | 55.2 | code 15 | 105 | 17.2 | 43 | 4.84 |
+| tt | kit_switch_400um | 45.5 | code 0 | 167 | 12.7 | 25 | 5.89 |
+| tt | kit_switch_400um | 45.5 | code 5 | 153 | 13.5 | 28 | 5.49 |
+| tt | kit_switch_400um | 45.5 | code 10 | 134 | 14.2 | 31 | 5.15 |
+| tt | kit_switch_400um | 45.2 | code 15 | 121 | 14.6 | 34 | 4.86 |
+| tt | kit_switch_400um | 50.2 | code 0 | 152 | 14.3 | 28 | 5.94 |
+| tt | kit_switch_400um | 50.2 | code 5 | 134 | 14.8 | 31 | 5.50 |
+| tt | kit_switch_400um | 50.2 | code 10 | 116 | 15.2 | 34 | 5.13 |
+| tt | kit_switch_400um | 50.2 | code 15 | 103 | 15.5 | 36 | 4.84 |
+| tt | kit_switch_400um | 55.2 | code 0 | 138 | 15.3 | 30 | 5.78 |
+| tt | kit_switch_400um | 55.2 | code 5 | 118 | 15.7 | 33 | 5.38 |
+| tt | kit_switch_400um | 55.2 | code 10 | 104 | 15.9 | 35 | 5.06 |
+| tt | kit_switch_400um | 55.2 | code 15 | 97 | 16.1 | 36 | 4.80 |
+| tt | kit_switch_60ps | 45.8 | code 5 | 130 | 14.5 | 34 | 5.07 |
+| tt | kit_switch_60ps | 45.8 | code 10 | 115 | 15.0 | 37 | 4.83 |
+| tt | kit_switch_60ps | 45.8 | code 15 | 104 | 15.3 | 39 | 4.62 |
+| tt | kit_switch_60ps | 50.7 | code 5 | 110 | 15.7 | 37 | 5.17 |
+| tt | kit_switch_60ps | 50.5 | code 10 | 101 | 16.0 | 40 | 4.90 |
+| tt | kit_switch_60ps | 50.5 | code 15 | 95 | 16.2 | 41 | 4.68 |
+| tt | kit_switch_60ps | 55.5 | code 5 | 102 | 16.6 | 39 | 5.14 |
+| tt | kit_switch_60ps | 55.5 | code 10 | 97 | 16.7 | 41 | 4.89 |
+| tt | kit_switch_60ps | 55.5 | code 15 | 97 | 16.8 | 43 | 4.68 |
+| tt | kit_switch_120ps | 46.0 | code 5 | 130 | 12.2 | 27 | 4.36 |
+| tt | kit_switch_120ps | 46.0 | code 10 | 116 | 12.8 | 30 | 4.22 |
+| tt | kit_switch_120ps | 45.8 | code 15 | 108 | 13.2 | 33 | 4.09 |
+| tt | kit_switch_120ps | 51.0 | code 5 | 113 | 13.8 | 31 | 4.57 |
+| tt | kit_switch_120ps | 50.7 | code 10 | 102 | 14.2 | 34 | 4.41 |
+| tt | kit_switch_120ps | 50.7 | code 15 | 95 | 14.5 | 36 | 4.26 |
+| tt | kit_switch_120ps | 56.0 | code 5 | 101 | 15.1 | 34 | 4.63 |
+| tt | kit_switch_120ps | 55.8 | code 10 | 94 | 15.4 | 37 | 4.47 |
+| tt | kit_switch_120ps | 55.8 | code 15 | 91 | 15.6 | 39 | 4.32 |
+| tt | kit_switch_120ps_1v7 | 51.0 | code 0 | 128 | 12.7 | 27 | 4.58 |
+| tt | kit_switch_120ps_1v7 | 51.0 | code 5 | 112 | 13.3 | 30 | 4.41 |
+| tt | kit_switch_120ps_1v7 | 51.0 | code 10 | 102 | 13.8 | 32 | 4.26 |
+| tt | kit_switch_120ps_1v7 | 51.0 | code 15 | 95 | 14.1 | 35 | 4.13 |
+| ss_hot | kit_switch | 45.5 | code 0 | 139 | 13.6 | 30 | 4.85 |
+| ss_hot | kit_switch | 45.5 | code 5 | 121 | 14.0 | 33 | 4.49 |
+| ss_hot | kit_switch | 45.5 | code 10 | 109 | 14.3 | 35 | 4.20 |
+| ss_hot | kit_switch | 45.5 | code 15 | 103 | 14.4 | 36 | 3.96 |
+| ss_hot | kit_switch | 50.5 | code 0 | 120 | 14.6 | 33 | 4.83 |
+| ss_hot | kit_switch | 50.5 | code 5 | 107 | 14.8 | 34 | 4.48 |
+| ss_hot | kit_switch | 50.5 | code 10 | 102 | 14.9 | 36 | 4.19 |
+| ss_hot | kit_switch | 50.2 | code 15 | 103 | 15.0 | 37 | 3.96 |
+| ss_hot | kit_switch | 55.5 | code 0 | 107 | 15.3 | 34 | 4.79 |
+| ss_hot | kit_switch | 55.5 | code 5 | 103 | 15.4 | 35 | 4.46 |
+| ss_hot | kit_switch | 55.2 | code 10 | 108 | 15.4 | 36 | 4.18 |
+| ss_hot | kit_switch | 55.2 | code 15 | 113 | 15.4 | 37 | 3.97 |
+| ss_hot | kit_switch_60ps | 45.5 | code 5 | 123 | 13.0 | 30 | 4.27 |
+| ss_hot | kit_switch_60ps | 45.5 | code 10 | 110 | 13.3 | 32 | 4.03 |
+| ss_hot | kit_switch_60ps | 45.5 | code 15 | 102 | 13.6 | 34 | 3.83 |
+| ss_hot | kit_switch_60ps | 50.7 | code 5 | 106 | 14.1 | 33 | 4.33 |
+| ss_hot | kit_switch_60ps | 50.5 | code 10 | 98 | 14.3 | 34 | 4.08 |
+| ss_hot | kit_switch_60ps | 50.2 | code 15 | 97 | 14.4 | 36 | 3.87 |
+| ss_hot | kit_switch_60ps | 55.5 | code 5 | 101 | 14.8 | 34 | 4.30 |
+| ss_hot | kit_switch_60ps | 55.5 | code 10 | 99 | 14.9 | 36 | 4.05 |
+| ss_hot | kit_switch_60ps | 55.2 | code 15 | 102 | 15.0 | 37 | 3.86 |
+| ss_hot | kit_switch_120ps | 46.0 | code 5 | 121 | 10.6 | 24 | 3.65 |
+| ss_hot | kit_switch_120ps | 45.5 | code 10 | 111 | 11.1 | 27 | 3.50 |
+| ss_hot | kit_switch_120ps | 45.5 | code 15 | 104 | 11.5 | 29 | 3.38 |
+| ss_hot | kit_switch_120ps | 50.7 | code 5 | 107 | 12.1 | 27 | 3.81 |
+| ss_hot | kit_switch_120ps | 50.7 | code 10 | 98 | 12.4 | 30 | 3.65 |
+| ss_hot | kit_switch_120ps | 50.5 | code 15 | 94 | 12.7 | 31 | 3.51 |
+| ss_hot | kit_switch_120ps | 55.8 | code 5 | 97 | 13.3 | 30 | 3.86 |
+| ss_hot | kit_switch_120ps | 55.8 | code 10 | 93 | 13.5 | 32 | 3.69 |
+| ss_hot | kit_switch_120ps | 55.5 | code 15 | 93 | 13.7 | 33 | 3.56 |
+| ss_hot | kit_switch_120ps_1v7 | 50.7 | code 0 | 120 | 10.9 | 23 | 3.83 |
+| ss_hot | kit_switch_120ps_1v7 | 50.7 | code 5 | 106 | 11.5 | 26 | 3.66 |
+| ss_hot | kit_switch_120ps_1v7 | 50.7 | code 10 | 98 | 11.9 | 28 | 3.51 |
+| ss_hot | kit_switch_120ps_1v7 | 50.7 | code 15 | 94 | 12.2 | 30 | 3.39 |
+| ff_cold | kit_switch | 45.8 | code 0 | 149 | 16.5 | 38 | 6.67 |
+| ff_cold | kit_switch | 45.8 | code 5 | 132 | 17.0 | 42 | 6.35 |
+| ff_cold | kit_switch | 45.8 | code 10 | 117 | 17.4 | 45 | 6.06 |
+| ff_cold | kit_switch | 45.8 | code 15 | 104 | 17.6 | 47 | 5.80 |
+| ff_cold | kit_switch | 50.7 | code 0 | 128 | 17.7 | 42 | 6.70 |
+| ff_cold | kit_switch | 50.7 | code 5 | 112 | 18.0 | 45 | 6.38 |
+| ff_cold | kit_switch | 50.5 | code 10 | 103 | 18.2 | 47 | 6.09 |
+| ff_cold | kit_switch | 50.5 | code 15 | 96 | 18.3 | 49 | 5.83 |
+| ff_cold | kit_switch | 55.8 | code 0 | 114 | 18.5 | 44 | 6.77 |
+| ff_cold | kit_switch | 55.5 | code 5 | 105 | 18.7 | 47 | 6.45 |
+| ff_cold | kit_switch | 55.5 | code 10 | 99 | 18.8 | 49 | 6.16 |
+| ff_cold | kit_switch | 55.5 | code 15 | 98 | 18.8 | 50 | 5.91 |
+| ff_cold | kit_switch_60ps | 46.0 | code 5 | 138 | 15.9 | 38 | 6.03 |
+| ff_cold | kit_switch_60ps | 45.8 | code 10 | 122 | 16.4 | 41 | 5.81 |
+| ff_cold | kit_switch_60ps | 45.8 | code 15 | 109 | 16.8 | 44 | 5.59 |
+| ff_cold | kit_switch_60ps | 51.0 | code 5 | 115 | 17.3 | 42 | 6.16 |
+| ff_cold | kit_switch_60ps | 50.7 | code 10 | 104 | 17.6 | 45 | 5.90 |
+| ff_cold | kit_switch_60ps | 50.5 | code 15 | 95 | 17.8 | 47 | 5.66 |
+| ff_cold | kit_switch_60ps | 55.8 | code 5 | 104 | 18.2 | 45 | 6.16 |
+| ff_cold | kit_switch_60ps | 55.8 | code 10 | 96 | 18.3 | 47 | 5.92 |
+| ff_cold | kit_switch_60ps | 55.5 | code 15 | 93 | 18.4 | 49 | 5.69 |
+| ff_cold | kit_switch_120ps | 46.2 | code 5 | 139 | 13.8 | 31 | 5.24 |
+| ff_cold | kit_switch_120ps | 46.2 | code 10 | 124 | 14.5 | 35 | 5.11 |
+| ff_cold | kit_switch_120ps | 46.2 | code 15 | 112 | 14.9 | 38 | 4.98 |
+| ff_cold | kit_switch_120ps | 51.2 | code 5 | 119 | 15.6 | 36 | 5.51 |
+| ff_cold | kit_switch_120ps | 51.2 | code 10 | 107 | 16.0 | 39 | 5.35 |
+| ff_cold | kit_switch_120ps | 51.0 | code 15 | 98 | 16.3 | 42 | 5.19 |
+| ff_cold | kit_switch_120ps | 56.2 | code 5 | 105 | 16.9 | 40 | 5.56 |
+| ff_cold | kit_switch_120ps | 56.2 | code 10 | 96 | 17.2 | 43 | 5.40 |
+| ff_cold | kit_switch_120ps | 56.0 | code 15 | 91 | 17.4 | 45 | 5.24 |
+| ff_cold | kit_switch_120ps_1v7 | 51.5 | code 0 | 133 | 14.6 | 31 | 5.49 |
+| ff_cold | kit_switch_120ps_1v7 | 51.2 | code 5 | 119 | 15.1 | 35 | 5.33 |
+| ff_cold | kit_switch_120ps_1v7 | 51.2 | code 10 | 107 | 15.6 | 38 | 5.19 |
+| ff_cold | kit_switch_120ps_1v7 | 51.2 | code 15 | 98 | 15.9 | 40 | 5.05 |
