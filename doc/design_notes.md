@@ -291,7 +291,7 @@ Each bench was run once at the four crossings that the corners leave out (`make 
 | ff, -40 C, res and cap high | 17.5 | 10.2 | -103.3 | 0.65 | 112.4 / 83.8 | 0 | 4.6 | 11.5 to 17.8 | 0.98 |
 | ss, 85 C, res and cap low | 11.0 | 17.6 | -102.1 | 0.87 | 115.8 / 102.0 | 0 | 2.4 | 6.5 to 14.3 | 1.36 |
 
-The driver wakes and rests quietly at every crossing, and power-down and settling hold. Two misses are new against the corners. At ss and -40 C with low passives the turn-on voltage turns back six times over the codes (row von_monotonic). Each reversal is the least significant bit turning on, at codes 4 to 5, 8 to 9 and 12 to 13 on both sides (2.6, 4.3 and 1.0% of the supply upwards), while that bit changes the voltage by less than 0.3% at the other even codes. The schematic core at the same crossing (`signoff sim benches/crossings/crossings.toml sweep --corner ss_cold_passives_low --schematic`) gives the same pattern with four reversals, so the drawing is not the cause. Each reversal follows a code step that turns two or three bits off at once (3 to 4, 7 to 8, 11 to 12), where the turn-on voltage falls further than the new bit explains, which points at units that have not yet settled off within the sweep's 5 ns hold of each code at -40 C. This was not examined further. The balun-match loses 1.36 dB at both 85 C crossings (row match_loss). The other misses are those of the corners. The first run of this table, on the third gate drive, gave four reversals and the same match loss.
+The driver wakes and rests quietly at every crossing, and power-down and settling hold. Two misses are new against the corners. At ss and -40 C with low passives the turn-on voltage turns back six times over the codes (row von_monotonic). Each reversal is the least significant bit turning on, at codes 4 to 5, 8 to 9 and 12 to 13 on both sides (2.6, 4.3 and 1.0% of the supply upwards), while that bit changes the voltage by less than 0.3% at the other even codes. The schematic core at the same crossing (`signoff sim benches/crossings/crossings.toml sweep --corner ss_cold_passives_low --schematic`) gives the same pattern with four reversals, so the drawing is not the cause. Each reversal follows a code step that turns two or three bits off at once (3 to 4, 7 to 8, 11 to 12), where the turn-on voltage falls further than the new bit explains, which points at units that have not yet settled off within the sweep's 5 ns hold of each code at -40 C. The turn-ons inside each hold of the schematic run bear this out. At code 4 the turn-on voltage falls from 115 to 110% of the supply within about 1.2 ns of the step and then creeps back to 112% by the end of the hold, while code 5 sits at 112% from its start. At code 8 it creeps from 104 to 106% while code 9 sits at 108%. The sweep reads the second half of each hold, so it catches the units that were just switched off still loading the drain. A likely cause is the off unit's floating node, which starts at VSS and is lifted only through its 20 kohm bias resistor, while the drain's swing pulls it below VSS through the unit switch's junction at each trough. This was not tested. The search's own trial lasts one CAL_CLK period (6.6 ns), so it would meet the same slow release at this crossing. The balun-match loses 1.36 dB at both 85 C crossings (row match_loss). The other misses are those of the corners. The first run of this table, on the third gate drive, gave four reversals and the same match loss.
 
 ### Drain pushed up just before turn-on
 
