@@ -43,19 +43,21 @@ xr_track track level VSS sky130_fd_pr__res_high_po w=0.35 l=2
 * The mean of EDGE is VG_SW. knee splits VG_SW to level in the ratio of the
 * two strings, and the copy of the switch device pulls level down until knee
 * sits near its threshold, so level = Vth - k (VG_SW - Vth) with k = 0.9,
-* about the coupler's ratio. The copy runs well above the threshold's
-* current density to keep the loop quick on wake, so xr_early pulls level
-* back down through the lower string. Its value places the earliest lead at
-* about 1 ps at ss_cold, where the low-Vt limiter's sharper gate edges left
-* the sampler up to 2 ps late, at the cost of up to 12 ps early at tt and
-* 19 ps at ff_cold. VG_SW is at VSS in power-down, so only the feeds need the
-* header.
+* about the coupler's ratio. The opposite gate stands up to 0.3 V above the
+* mirror of this side's gate at turn-on at 1.62 V and not at all at ff_cold,
+* so the lead is short at ss and long at ff_cold. We feed nothing into knee
+* from VDD, because that lowered level as the supply rose, the wrong way for
+* this spread. The copy is two 30 um devices, so it runs at half the current
+* density, deeper in weak inversion. knee then sits n Vt ln 2 lower, about
+* 60 mV on level at 85 C against 45 mV at -40 C, which lengthens the lead at
+* ss_hot and leaves ff_cold nearly as it was. VG_SW is at VSS in power-down,
+* so only the feed needs the header.
 xr_mean EDGE vg_mean VSS sky130_fd_pr__res_high_po w=0.35 l=7
 xc_mean vg_mean VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xr_upper vg_mean knee VSS sky130_fd_pr__res_high_po w=0.35 l=10
 xr_lower knee level VSS sky130_fd_pr__res_high_po w=0.35 l=15.3
-xm_level level knee VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xr_early level_top knee VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xm_level1 level knee VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm_level2 level knee VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xm_level_head level_top en_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr_level_feed level_top level VSS sky130_fd_pr__res_high_po w=0.35 l=37
 xc_level level VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -94,10 +96,11 @@ xc_hold1 hold1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * track swings about 2.6 V and the switch's overlap and channel couple some
 * 0.3 of it onto hold1 and the tap, so hold1 fell 0.16 V below the tap as the
 * switch let go. GATE, this side's own switch gate, swings the other way, and
-* a MIM from it onto each side of the switch takes that charge back. 4.8 um
-* was set in the sweep at tt, where 4 um read -50% of the supply and 5.5 um
-* +55%, so the balance is sharp.
-xc_cancel_hold GATE hold1 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+* a MIM from it onto each side of the switch takes that charge back. The
+* balance is sharp (4 um read -50% of the supply at tt and 5.5 um +55%).
+* 4.6 um on hold1 centres the held value's spread over the codes and corners,
+* which comes from hold1 lagging the rising tap as the switch lets go.
+xc_cancel_hold GATE hold1 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 xc_cancel_tap GATE tap sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 
 * second hold, transfers while the switch conducts

@@ -432,3 +432,40 @@ Without the kick the lead is steady within each corner (about 1.3 ps over all co
 ### Search ends at code 0 at tt
 
 With the held value now above the reference at every code, `signoff sim signoff/reclatch.toml tx --corner tt --samples 0` ends at codes 0 and 0 (done at 78.6 ns), with 14.3 dBm, 10.2% PAE and the turn-on voltage at 109% of the supply. This is what the search does with a detector that reads the drain as high (see "Search moves the code away from zero-voltage switching"). The earlier codes 14 and 14 came from the detector's error, so row function_tt, which they met, is now missed. The gate rows still hold there (1.40 V below and 1.52 V above the threshold, 52.9% duty), the start bench settles in 21.3 ns at ss_hot, and the pd bench gives 1.12 uA at ss_hot.
+
+## Detector, fifth cut
+
+The sampler's level no longer takes a feed from VDD into knee, and its copy device is two 30 um devices, so the lead moves about 4 ps shorter at ff_cold and about 2.5 ps shorter at ss. With the shorter lead the MIM from GATE onto hold1 is 4.6 um instead of 4.8 um. The transfer, the second hold and the comparator are unchanged. Sweep figures below come from `signoff sim signoff/reclatch.toml sweep --samples 0` (drawn core extracted, samplers, comparators and bias cell schematic). The attempts were run at tt in a copy of the same deck with the sampler swapped and hold1 and track2 saved, which reads 35.5% where the signoff command reads 34.8% on the fourth cut. The level figures come from a deck run by hand around the sampler alone, with sinusoidal gates of 1.45 V around each corner's VG_SW from the sweep.
+
+| Corner | sample_error (% of supply) | Lead (ps) | Held minus drain, side P, code 0 to 15 (% of supply) |
+|---|---|---|---|
+| tt | 16.7 (34.8 before) | 2.8 to 3.9 (6.4 to 7.7) | -16.5 to +7.5 |
+| ss_cold | 23.6 (42.8) | 1.5 to 2.5 (3.8 to 5.0) | +1.5 to +23.4 |
+| ss_hot | 27.2 (49.7) | 0.8 to 2.9 (3.3 to 5.2) | +4.6 to +26.9 |
+| ff_cold | 39.0 (15.0) | 7.0 to 8.3 (11.7 to 13.1) | -39.0 to -16.9 |
+
+The worst corner's error is down from 49.7 to 39.0% of the supply, and the lead now sits within 0 to 8 ps everywhere but at ff_cold, which is 0.3 ps over. Neither row is met, and the margin against sampling late at ss_hot is under 1 ps.
+
+### Lead spread over the corners
+
+The fourth cut's level sat at Vth - 0.15 V at tt, - 0.19 V at ff_cold and - 0.12 V at ss_hot (level deck). The resistor from VDD into knee lowered level by about 0.26 V for each volt of supply, the wrong way for the spread that the gates' common mode makes. Without it the level rose to Vth + 0.00, - 0.01 and - 0.01 V, which alone would have sampled late at ss. A 4 um copy (+0.18, +0.14, +0.18 V) and a feed of a third of the resistance (+0.09, +0.07, +0.08 V) moved every corner together. A wider copy runs deeper in weak inversion, where its gate voltage falls by n Vt ln 2 for each doubling, more at 85 C than at -40 C. Two copies gave - 0.055, - 0.050 and - 0.067 V, and three gave - 0.087, - 0.074 and - 0.104 V. Two were kept. In the sweep, with the 4.8 um MIM, two copies gave 2.9 to 4.0 ps at tt, 1.5 to 2.6 ps at ss_cold, 0.9 to 2.7 ps at ss_hot and 7.3 to 8.5 ps at ff_cold. The spread from ss_hot's earliest to ff_cold's latest is still about 7.5 ps, so no single offset puts every corner inside 0 to 8 ps with margin. A fix must take the turn-off from the own gate or correct the level by the gates' common mode at turn-on. The level deck and the relative shifts above are a model of the lead, not a sweep. Three copies were estimated from them at 8.2 to 9.4 ps at ff_cold and were not run.
+
+### Held value follows the tap's slope at turn-off
+
+In every variant the error grows by about 25% of the supply from code 0 to code 15. The tap itself is right: at the instant the sampling switch lets go, eight times the tap is within +3 to +7% of the drain at turn-on at tt, because the MIM from GATE onto the tap lifts it by about as much as the early sample loses. hold1 is not. Over the last 15 ps the switch's overdrive falls from 0.4 V to zero, and hold1 (about 125 fF with the MIM and the switch junctions) stops following the tap. At code 0 the tap rises at about 3.3 mV/ps there and at code 15 at about 0.9 mV/ps, so hold1 lags by a code-dependent amount, which the sweep reads as a shift of the held value with the code. A smaller hold1 or a steeper track at the crossing would shorten the lag. Neither was tried.
+
+### Transfer closed early but the second hold still averaged
+
+The phase string was set to 0.7 of the supply, so track2 fell about 30 ps earlier and the transfer closed about 215 ps after turn-on, before the sampling switch conducts again at about 235 ps, where track and GATE are back near their turn-off values. The error rose from 35.5 to 46.7% (+12.1 to +46.4% over the codes). The minimum transfer switch and 69 fF give a time constant near 0.2 ns against a 175 ps window, so HOLD still averages hold1 over the window, and hold1 rises by 0.15 to 0.19 V in the middle of the hold phase, where the MIM from GATE outweighs the switch's overlap. With hold1's MIM at 5.5 um and 6.2 um, to cancel more at turn-off, the error was 128.9 and 207.7%. Closing the transfer at the right instant needs a transfer that settles within the window, which a larger switch would give at the cost of more charge on HOLD.
+
+### Matched dummy device in place of the MIM
+
+A half-size thick-oxide dummy (three 16 um fingers at 0.5 um, source and drain on hold1) replaced hold1's MIM. Its gate was GATE through its own 850 fF coupler, once on level like track and once on VSS. On level (with the new level) it read 36.7% (+18.1 to +36.5%) against 27.6% for the MIM in the same deck, because its channel forms in the middle of the hold phase and takes charge from hold1 while the transfer averages. On VSS it is only an overlap, and hold1 then fell 90 mV below the tap as the switch let go, -46.6 to -26.4%. So the overlap is only part of the charge that the falling track puts on hold1, and the rest is the channel's charge at low overdrive, which neither dummy takes back at the right time. No dummy was kept.
+
+### MIM retrimmed for the shorter lead
+
+With the new level and the 4.8 um MIM, the error was 27.6% at tt (+2.4 to +27.4%), 39.2% at ss_cold, 44.6% at ss_hot (+20.4 to +44.3%) and 18.5% at ff_cold (-18.5 to +4.2%). 4.6 um moved every corner down, by more at ff_cold than the tt trim suggested, and gave the figures in the table. The corners still span about 66% of the supply between ff_cold's lowest and ss_hot's highest reading, so no MIM can bring all of them within 5%. Interpolating the two runs puts the best balance near 4.66 um at about 33%, which was not run.
+
+### Other rows on this cut
+
+The pd bench gives 1.91 uA at ff_cold and 1.13 uA at ss_hot, both at 85 C, and the start bench settles in 21.3 ns at ss_hot (`signoff sim ... --samples 0`). The sweep keeps von_step at 2.9 to 3.6% and no reversals at the four corners. The comparator is unchanged, so its offset bench was not rerun.
