@@ -469,3 +469,7 @@ With the new level and the 4.8 um MIM, the error was 27.6% at tt (+2.4 to +27.4%
 ### Other rows on this cut
 
 The pd bench gives 1.91 uA at ff_cold and 1.13 uA at ss_hot, both at 85 C, and the start bench settles in 21.3 ns at ss_hot (`signoff sim ... --samples 0`). The sweep keeps von_step at 2.9 to 3.6% and no reversals at the four corners. The comparator is unchanged, so its offset bench was not rerun.
+
+### Sampler block bench now reads late
+
+`benches/blocks/zvs_sampler_timing.sp` drives the sampler from two ideal mirrored gates with no even harmonics in their common mode. With the new level it reads the lead at -6.7 to -7.9 ps at tt (first seed, run by hand; the run was stopped there), so the sampler lets go after turn-on in that bench. The level is now set for the real driver's gates, whose common mode stands above VG_SW at turn-on, so the bench's figure no longer predicts the sweep's. Its gate sources should carry the driver's second harmonic before its lead is read again.
