@@ -81,15 +81,14 @@ xm_transfer_n track2 phase VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as
 xm_transfer_p track2 phase VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * first hold, thick oxide because the tap passes 1 V when the drain peaks
-* The switch is 96 um because track falls with the driver's own slope, so it
-* has only a few hundred mV of overdrive while the tap comes down. A narrow
-* one stops following the tap well before it opens.
+* Track falls with the driver's own slope, so the switch has only a few hundred
+* mV of overdrive while the tap comes down, and a narrow one stops following
+* the tap well before it opens. Its gate and the cancellation below also load
+* both switch gates, and at 96 um the gate rose only 1.17 V above the
+* threshold at ss_hot with the bank at code 0, so it is 48 um.
 xm_sample1 tap track hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sample2 tap track hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_sample3 tap track hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_sample4 tap track hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_sample5 tap track hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_sample6 tap track hold1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xc_hold1 hold1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * feedthrough cancellation
@@ -98,10 +97,10 @@ xc_hold1 hold1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * switch let go. GATE, this side's own switch gate, swings the other way, and
 * a MIM from it onto each side of the switch takes that charge back. The
 * balance is sharp (4 um read -50% of the supply at tt and 5.5 um +55%).
-* 4.6 um on hold1 centres the held value's spread over the codes and corners,
-* which comes from hold1 lagging the rising tap as the switch lets go.
-xc_cancel_hold GATE hold1 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xc_cancel_tap GATE tap sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+* 4.6 um on hold1 and 4.8 um on the tap were trimmed for the 96 um switch,
+* and both are scaled here by area to the 48 um switch's overlap.
+xc_cancel_hold GATE hold1 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+xc_cancel_tap GATE tap sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 
 * second hold, transfers while the switch conducts
 * hold1 stays below VDD minus a threshold, so thin oxide is enough here.
