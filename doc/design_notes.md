@@ -477,4 +477,4 @@ The pd bench gives 1.91 uA at ff_cold and 1.13 uA at ss_hot, both at 85 C, and t
 
 ### Switch gate too low at ss_hot with the detector reading the drain
 
-A `signoff run signoff/reclatch.toml` at commit f973e88 (fourth detector cut) missed row gate_high at ss_hot, 1.17 V against 1.2, which the fourth gate drive had met at 1.24 V. Two things moved together. The search now ends at code 0, where the drain swings further and pulls the gate down through the switch's gate-drain capacitance: in the tx bench at ss_hot without the cancellation MIMs the gate rose 1.24 V at code 15. And the cancellation MIMs from each switch gate onto the sampler's first hold and tap added about 60 fF to a gate node that the tune spirals hold just below its resonance, so every added load lowers the gate's swing (without the tap's MIM 1.20 V, but the held value then read 140% off at ss_hot). VG_SW can't make up for it, because the gate is already above the threshold for 54.5% of the period there. A replica of eight fingers gave 1.18 V at 54.8%, and six fingers 1.19 V at 55.1%. The sampling switch is now 48 um in three units, with both MIMs scaled to its overlap (3.25 and 3.39 um), which takes about 100 fF off each gate. On the tx bench at ss_hot the gate rises 1.21 V at 54.3% (64 um gave 1.195 V, and 64 um with the eight-finger replica 1.207 V at 54.6%), and 1.26 V at ss_cold. The sweep gives sample_error 26.9% at tt, 18.4% at ss_cold, 25.7% at ss_hot and 48.4% at ff_cold, and a lead of 2.9 to 3.9, 1.4 to 2.3, 0.5 to 2.1 and 7.3 to 8.4 ps, against 39.0% and 8.3 ps at worst for the fifth cut. The start bench settles in 20.9 ns at ss_hot, and the pd bench gives 1.88 uA at ff_cold and 85 C. These runs are `signoff sim` of each bench with `--samples 0` on the extracted core.
+A `signoff run signoff/reclatch.toml` at commit f973e88 (fourth detector cut) missed row gate_high at ss_hot, 1.17 V against 1.2, which the fourth gate drive had met at 1.24 V. Two things moved together. The search now ends at code 0, where the drain swings further and pulls the gate down through the switch's gate-drain capacitance: in the tx bench at ss_hot without the cancellation MIMs the gate rose 1.24 V at code 15. And the cancellation MIMs from each switch gate onto the sampler's first hold and tap added about 60 fF to a gate node that the tune spirals hold just below its resonance, so every added load lowers the gate's swing (without the tap's MIM 1.197 V, but the held value then read 140% off at ss_hot). VG_SW can't make up for it, because the gate is already above the threshold for 54.5% of the period there. A replica of eight fingers gave 1.18 V at 54.8%, and six fingers 1.19 V at 55.1%. The sampling switch is now 48 um in three units, with both MIMs scaled to its overlap (3.25 and 3.39 um), which halves the detector's load on each gate. On the tx bench at ss_hot the gate rises 1.21 V at 54.3% (64 um gave 1.195 V, and 64 um with the eight-finger replica 1.207 V at 54.6%), and 1.26 V at ss_cold. The sweep gives sample_error 26.9% at tt, 18.4% at ss_cold, 25.7% at ss_hot and 48.4% at ff_cold, and a lead of 2.9 to 3.9, 1.4 to 2.3, 0.5 to 2.1 and 7.3 to 8.4 ps, against 39.0% and 8.3 ps at worst for the fifth cut. The start bench settles in 20.9 ns at ss_hot, and the pd bench gives 1.88 uA at ff_cold and 85 C. These runs are `signoff sim` of each bench with `--samples 0` on the extracted core.
