@@ -2,7 +2,7 @@
 
 Reclatch is a 2.44 GHz differential Class-E power amplifier IP on SKY130 for a long-range wireless sensor chip, with a zero-voltage-switching (ZVS) loop on chip. A latch-structured driver (a low-Vt limiter, an amplifying pair and a thick-oxide cross-coupled pair on two spirals) turns the 0 dBm carrier into gate drive for a pair of 600 um thick-oxide switches. A floating-primary transformer matches the drains to 50 ohm. Each drain has a 4-bit binary MIM shunt bank. Just before each turn-on the drain is sampled through a capacitive divider, a StrongARM comparator decides whether it was still above its threshold, and a successive search in SystemVerilog sets that side's bank. The IP runs from one 1.62 to 1.98 V supply over -40 to 85 C.
 
-This is the second cut. The core (driver, switch pair and both banks) is drawn, passes DRC and LVS, and every bench runs on its extraction. The circuit wakes, runs the search and transmits at every corner, and the switch gate now swings 1.24 to 1.99 V above its threshold (extracted core, clean-clone CI run of 4e72695). The switches still do not pull the drains to zero before they turn on, the detector's held value does not follow the drain, and the search's decision has the wrong sense for this drain (design review M1), so output power, efficiency and the turn-on voltage miss their rows (see the results, `signoff/pending` and `doc/design_notes.md`). The real-number model, the logic's bench, readout and flow, and the datasheet (`doc/datasheet.md`) are built.
+This is the second cut. The core (driver, switch pair and both banks) is drawn, passes DRC and LVS, and every bench runs on its extraction. The circuit wakes, runs the search and transmits at every corner, and the switch gate swings 1.21 to 1.96 V above its threshold (extracted core, clean-clone CI run of 0b8272a). The switches do not pull the drains to zero before they turn on. A record of the drain network under a bench gate drive (`benches/records/drain_network.py`, design notes) shows that with the specified spirals, the 62 ohm balun-match and the kit's thick-oxide switch the drain stays at or above 91% of the supply at turn-on for every bank code and gate drive tried, so the turn-on voltage rows and the search's function rows are out of reach for this network (design review M2). The detector's held value now follows the drain within 18 to 48% of the supply, so it reads the drain as high at every code and the search ends at code 0. Output power and efficiency miss their rows, and a steeper gate than this driver gives would be needed to meet them (see the results, `signoff/pending` and `doc/design_notes.md`). The real-number model, the logic's bench, readout and flow, and the datasheet (`doc/datasheet.md`) are built.
 
 ```
                  VDD                                          VDD       VDD
@@ -22,26 +22,26 @@ This is the second cut. The core (driver, switch pair and both banks) is drawn, 
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 4e72695 (25 min 58 s of wall time on 8 cores). Later clean-clone runs of d1112dd and 2333a7a, whose changes were documents, the datasheet generator, a Makefile target and a design record, gave the same figures in 23 min 54 s and 21 min 54 s. The drawn core is simulated extracted (wiring capacitance, fingers merged) inside every top-level bench, while the samplers, comparators and bias cell are schematic, since they are not drawn yet. The match bench is the lumped balun-match alone, and the model rows come from the real-number model fitted in the same run. The powerdown row is at 85 C as the specification sets it.
+Figures from the clean-clone `.ci/run` of commit 0b8272a (20 min 52 s of wall time on 8 cores). The drawn core is simulated extracted (wiring capacitance, fingers merged) inside every top-level bench, while the samplers, comparators and bias cell are schematic, since they are not drawn yet. The match bench is the lumped balun-match alone, and the model rows come from the real-number model fitted in the same run. The powerdown row is at 85 C as the specification sets it.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Met |
 |---|---|---|---|---|---|---|---|
-| function_tt, function | works = 1 | 1 (codes 14, 14) | 0 (15, 15) | 1 (12, 12) | 0 (15, 15) | tx | tt only |
-| pout_typ, pout | 17 dBm at tt, 15 at every corner | 15.1 | 14.8 | 11.8 | 17.4 | tx | ff_cold only |
-| pae | at least 20% | 12.2 | 15.5 | 8.6 | 14.3 | tx | no |
-| supply_power_typ | at most 350 mW at tt | 258 | | | | tx | yes |
-| von | at most 15% | 92.7 | 91.7 | 94.1 | 93.6 | tx | no |
-| von_mismatch | at most 15% over 8 samples | 92.5 to 93.7 | | | | tx | no |
-| h2 (stretch) | at most -30 dBc | -68.0 | -68.0 | -67.9 | -67.8 | tx | yes |
-| von_step | at most 10% | 3.22 | 3.82 | 3.08 | 3.05 | sweep | yes |
+| function_tt, function | works = 1 | 0 (codes 0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | tx | no |
+| pout_typ, pout | 17 dBm at tt, 15 at every corner | 14.4 | 14.0 | 11.1 | 16.7 | tx | ff_cold only |
+| pae | at least 20% | 10.3 | 12.9 | 7.2 | 12.3 | tx | no |
+| supply_power_typ | at most 350 mW at tt | 257 | | | | tx | yes |
+| von | at most 15% | 110.6 | 110.4 | 104.3 | 117.5 | tx | no |
+| von_mismatch | at most 15% over 8 samples | 110.3 to 111.1 | | | | tx | no |
+| h2 (stretch) | at most -30 dBc | -66.6 | -66.2 | -65.7 | -66.6 | tx | yes |
+| von_step | at most 10% | 3.20 | 3.76 | 3.02 | 3.04 | sweep | yes |
 | von_monotonic | 0 reversals | 0 | 0 | 0 | 0 | sweep | yes |
-| settle | at most 30 ns | 13.1 | 17.6 | 20.5 | 8.6 | start | yes |
-| wake_with_search (model) | at most 150 ns | 14.4 | 20.3 | 31.6 | 8.9 | model | yes |
-| model_agreement | at most 1 dB | 0.01 | 0.06 | 0.36 | 0.01 | model | yes |
-| off_output | at most -40 dBm | -104.8 | -100.4 | -106.1 | -82.0 | quiet | yes |
-| driver_stability | at most -20 dB | -106.9 | -96.0 | -110.7 | -85.7 | quiet | yes |
-| powerdown_current | at most 5 uA at 85 C | 0.97 | 1.07 | 1.07 | 1.90 | pd | yes |
-| core_pout (drawn core) | at least 15 dBm | 14.8 | 14.5 | 11.5 | 17.1 | core | ff_cold only |
+| settle | at most 30 ns | 13.1 | 17.6 | 20.9 | 8.6 | start | yes |
+| wake_with_search (model) | at most 150 ns | 11.4 | 16.3 | 22.3 | 8.2 | model | yes |
+| model_agreement | at most 1 dB | 0.04 | 0.10 | 0.47 | 0.08 | model | yes |
+| off_output | at most -40 dBm | -138.6 | -151.2 | -139.8 | -132.3 | quiet | yes |
+| driver_stability | at most -20 dB | -135.5 | -143.5 | -141.3 | -138.1 | quiet | yes |
+| powerdown_current | at most 5 uA at 85 C | 0.95 | 1.04 | 1.04 | 1.88 | pd | yes |
+| core_pout (drawn core) | at least 15 dBm | 14.8 | 14.5 | 11.4 | 17.1 | core | ff_cold only |
 
 The rows without an analog corner, from the same run:
 
@@ -63,14 +63,14 @@ The project's own rows from the same run:
 | match_loss | at most 1.3 dB | 1.19 | 0.98 | 1.37 | 0.99 | no (ss_hot) |
 | match_balance_2f0, _3f0 | at most 1.2 | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 | yes |
 | match_open_3f0 | at least 90 ohm | 97.5 | 97.9 | 101.3 | 92.9 | yes |
-| gate_low | at least 0.3 V below the threshold | 1.40 | 1.44 | 1.18 | 1.63 | yes |
-| gate_high | at least 1.2 V above the threshold | 1.59 | 1.29 | 1.24 | 1.99 | yes |
-| gate_duty | 45 to 55% | 52.2 | 51.4 | 53.8 | 50.5 | yes |
-| sample_late, sample_early | lead 0 to 8 ps | 7.2 to 14.0 | 3.3 to 9.2 | 3.9 to 12.2 | 13.5 to 20.9 | late yes, early no |
-| sample_error | at most 5% | 160 | 165 | 159 | 143 | no |
+| gate_low | at least 0.3 V below the threshold | 1.43 | 1.46 | 1.20 | 1.66 | yes |
+| gate_high | at least 1.2 V above the threshold | 1.57 | 1.26 | 1.21 | 1.96 | yes |
+| gate_duty | 45 to 55% | 52.7 | 52.0 | 54.3 | 51.0 | yes |
+| sample_late, sample_early | lead 0 to 8 ps | 2.9 to 3.9 | 1.4 to 2.3 | 0.5 to 2.1 | 7.3 to 8.4 | late yes, early no (ff_cold) |
+| sample_error | at most 5% | 26.9 | 18.4 | 25.7 | 48.4 | no |
 | von_bracket | 1 | 0 | 0 | 0 | 0 | no |
 
-Row function_tt is met by its measure (done, both codes inside 1 to 14, at least 10 dBm), but the loop is not tuned. The held sample is 143 to 165% of the supply away from the drain at turn-on and the turn-on voltage is above 90% of the supply at every code, so the codes come from the detector's error rather than from the drain. The gate edges are 72 to 79 ps (20 to 80%), the drain peaks at 3.2 V (ss_hot) to 5.2 V (ff_cold), and the driver takes 173 mW at tt. The turn-on voltage falls as the bank grows, from 106 to 118% of the supply at code 0 to 92 to 94% at code 15 (sweep). The model's search ends at code 15 on both sides at every corner. The drawn core passes DRC (KLayout and Magic), LVS and extraction and measures 80,593 um2. All four planted faults are caught (the layout fault by LVS, the bias power-down slip by powerdown_current, the VG_SW header slip by model_agreement, and the late read edge by logic_failures). Everything not met is listed with its reason in `signoff/pending`, which CI prints.
+The search ends at code 0 on both sides at every corner, because the detector reads the drain at turn-on as above its threshold at every code, as it is. The turn-on voltage falls as the bank grows, from 106 to 118% of the supply at code 0 to 92 to 95% at code 15 (sweep), and the drain network record shows that no code and no gate drive in the gate rows' range brings it near zero. Row function_tt was met until the fourth detector cut only because the held value was 143 to 165% of the supply off, so the codes came from the detector's error, and it is now listed as missed. The gate edges are 74 to 78 ps (20 to 80%), the drain peaks at 3.6 V (ss_hot) to 5.8 V (ff_cold), and the driver takes 172 mW at tt. The drawn core passes DRC (KLayout and Magic), LVS and extraction and measures 80,593 um2. All four planted faults are caught (the layout fault by LVS, the bias power-down slip by powerdown_current, the VG_SW header slip by model_agreement, and the late read edge by logic_failures). Everything not met is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -137,24 +137,24 @@ CI runs `.ci/run`, which installs what it needs, runs `make test` and prints `si
 | flow | `flow/run.sh` | the stock OpenROAD flow on sky130hd, then timing of the routed block at the slow and fast corners with a 5% derate |
 | model | `python3 -m reclatch.model_bench` | block decks of `benches/model/` at the corner, the fit, the real-number model with the search logic in Icarus, and the whole circuit at the codes the model picked (`doc/model.md`) |
 
-The figures are computed by `reclatch/post.py` from the traces each deck writes. Turn-on is read where a switch gate rises through the switch threshold, which the deck finds from a bench-only copy of one switch finger. `benches/records/` keeps the sweeps that chose the switch width and the balun-match, and `benches/blocks/` the comparator's and sampler's own benches.
+The figures are computed by `reclatch/post.py` from the traces each deck writes. Turn-on is read where a switch gate rises through the switch threshold, which the deck finds from a bench-only copy of one switch finger. `benches/records/` keeps the sweeps that chose the switch width and the balun-match and the drain network record that bounds the turn-on voltage, and `benches/blocks/` the comparator's and sampler's own benches.
 
-Each ngspice run is single-threaded. In the clean-clone CI run of 4e72695, with runs side by side on 8 cores, each run took the following wall time, which is close to its CPU time for a single-threaded run on a machine that was not oversubscribed (times are from the run folders' file times):
+Each ngspice run is single-threaded. In the clean-clone CI run of 0b8272a, with runs side by side on 8 cores, each run took the following wall time (times are from the run folders' file times, first file to last):
 
 | Bench | Wall time a run | Runs |
 |---|---|---|
-| tx | 3 min 49 s to 5 min 11 s | 4 corners and 8 mismatch samples |
-| sweep | 3 min 20 s to 3 min 32 s | 4 |
-| quiet | 2 min 1 s to 2 min 37 s | 4 |
-| start | 1 min 26 s to 2 min 8 s | 4 |
-| pd | 1 min 48 s to 1 min 55 s | 4 |
-| core (drawn core alone) | 2 min 17 s to 2 min 39 s | 4 |
-| model | 4 min 22 s to 4 min 38 s, with 303 to 327 s of ngspice CPU time (three runs side by side) | 4 |
-| logic | 41 s | 1 |
-| flow | 1 min 30 s | 1 |
+| tx | 3 min 19 s to 3 min 54 s | 4 corners and 8 mismatch samples |
+| sweep | 2 min 26 s to 2 min 31 s | 4 |
+| quiet | 1 min 53 s to 1 min 56 s | 4 |
+| start | 1 min 15 s to 1 min 29 s | 4 |
+| pd | 1 min 25 s to 1 min 29 s | 4 |
+| core (drawn core alone) | 1 min 26 s to 1 min 33 s | 4 |
+| model | 3 min 27 s to 3 min 42 s (three ngspice runs side by side) | 4 |
+| logic | 34 s | 1 |
+| flow | 1 min 7 s | 1 |
 | match | under a second | 4 |
 
-The tx runs are above the plan's 3 minutes because of the extracted core. The planted faults took 7 min of the reclatch configuration's time (the model bench again at four corners, the pd bench at four and the logic bench once). The whole `.ci/run` took 25 min 58 s (4e72695) and 23 min 54 s (d1112dd).
+The tx runs are above the plan's 3 minutes because of the extracted core. The planted faults took 6 min 5 s of the reclatch configuration's time (the model bench again at four corners, the pd bench at four and the logic bench once). The whole `.ci/run` took 20 min 52 s.
 
 ## Layout
 

@@ -282,16 +282,16 @@ The transformer loses 1.37 dB at ss_hot against 1.3 (1.19 dB at tt). A Nelder-Me
 
 ### Crossings of the ranges
 
-Each bench was run once at the four crossings that the corners leave out (`make crossings` at commit 8ae1011, extracted core with the fourth gate drive, samplers, comparators and bias cell schematic).
+Each bench was run once at the four crossings that the corners leave out (`make crossings` at commit 0b8272a, extracted core with the fourth gate drive and the detector's fifth cut with its 48 um sampler, samplers, comparators and bias cell schematic).
 
-| Crossing | core Pout (dBm) | settle (ns) | off_output (dBm) | pd (uA) | von code 0 / 15 (%) | reversals | largest step (%) | lead (ps) | match loss (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, res and cap low | 14.0 | 14.8 | -99.0 | 0.67 | 120.7 / 101.3 | 6 | 6.3 | 4.8 to 12.4 | 0.99 |
-| ff, 85 C, 1.62 V | 12.2 | 17.2 | -99.4 | 1.37 | 110.3 / 95.2 | 0 | 2.9 | 6.1 to 13.5 | 1.36 |
-| ff, -40 C, res and cap high | 17.5 | 10.2 | -103.3 | 0.65 | 112.4 / 83.8 | 0 | 4.6 | 11.5 to 17.8 | 0.98 |
-| ss, 85 C, res and cap low | 11.0 | 17.6 | -102.1 | 0.87 | 115.8 / 102.0 | 0 | 2.4 | 6.5 to 14.3 | 1.36 |
+| Crossing | core Pout (dBm) | settle (ns) | off_output (dBm) | pd (uA) | von code 0 / 15 (%) | reversals | largest step (%) | lead (ps) | sample error (%) | match loss (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, res and cap low | 14.0 | 14.8 | -140.4 | 0.66 | 120.9 / 101.6 | 6 | 6.2 | 3.2 to 3.8 | 37.5 | 0.99 |
+| ff, 85 C, 1.62 V | 12.1 | 17.2 | -133.5 | 1.34 | 110.4 / 95.5 | 0 | 2.9 | 1.5 to 2.5 | 34.6 | 1.36 |
+| ff, -40 C, res and cap high | 17.5 | 10.2 | -164.5 | 0.64 | 112.6 / 84.3 | 0 | 4.6 | 5.8 to 7.7 | 25.1 | 0.98 |
+| ss, 85 C, res and cap low | 10.9 | 17.6 | -147.7 | 0.86 | 116.0 / 102.3 | 0 | 2.3 | 2.8 to 3.5 | 37.8 | 1.36 |
 
-The driver wakes and rests quietly at every crossing, and power-down and settling hold. Two misses are new against the corners. At ss and -40 C with low passives the turn-on voltage turns back six times over the codes (row von_monotonic). Each reversal is the least significant bit turning on, at codes 4 to 5, 8 to 9 and 12 to 13 on both sides (2.6, 4.3 and 1.0% of the supply upwards), while that bit changes the voltage by less than 0.3% at the other even codes. The schematic core at the same crossing (`signoff sim benches/crossings/crossings.toml sweep --corner ss_cold_passives_low --schematic`) gives the same pattern with four reversals, so the drawing is not the cause. Each reversal follows a code step that turns two or three bits off at once (3 to 4, 7 to 8, 11 to 12), where the turn-on voltage falls further than the new bit explains, which points at units that have not yet settled off within the sweep's 5 ns hold of each code at -40 C. The turn-ons inside each hold of the schematic run bear this out. At code 4 the turn-on voltage falls from 115 to 110% of the supply within about 1.2 ns of the step and then creeps back to 112% by the end of the hold, while code 5 sits at 112% from its start. At code 8 it creeps from 104 to 106% while code 9 sits at 108%. The sweep reads the second half of each hold, so it catches the units that were just switched off still loading the drain. A likely cause is the off unit's floating node, which starts at VSS and is lifted only through its 20 kohm bias resistor, while the drain's swing pulls it below VSS through the unit switch's junction at each trough. This was not tested. The search's own trial lasts one CAL_CLK period (6.6 ns), so it would meet the same slow release at this crossing. The balun-match loses 1.36 dB at both 85 C crossings (row match_loss). The other misses are those of the corners. The first run of this table, on the third gate drive, gave four reversals and the same match loss.
+The driver wakes and rests quietly at every crossing, and power-down and settling hold. Two misses are new against the corners. At ss and -40 C with low passives the turn-on voltage turns back six times over the codes (row von_monotonic). Each reversal is the least significant bit turning on, at codes 4 to 5, 8 to 9 and 12 to 13 on both sides (2.6, 4.3 and 1.0% of the supply upwards), while that bit changes the voltage by less than 0.3% at the other even codes. The schematic core at the same crossing (`signoff sim benches/crossings/crossings.toml sweep --corner ss_cold_passives_low --schematic` at commit 90a2f27) gives the same pattern with four reversals, so the drawing is not the cause. Each reversal follows a code step that turns two or three bits off at once (3 to 4, 7 to 8, 11 to 12), where the turn-on voltage falls further than the new bit explains, which points at units that have not yet settled off within the sweep's 5 ns hold of each code at -40 C. The turn-ons inside each hold of the schematic run bear this out. At code 4 the turn-on voltage falls from 115 to 110% of the supply within about 1.2 ns of the step and then creeps back to 112% by the end of the hold, while code 5 sits at 112% from its start. At code 8 it creeps from 104 to 106% while code 9 sits at 108%. The sweep reads the second half of each hold, so it catches the units that were just switched off still loading the drain. A likely cause is the off unit's floating node, which starts at VSS and is lifted only through its 20 kohm bias resistor, while the drain's swing pulls it below VSS through the unit switch's junction at each trough. This was not tested. The search's own trial lasts one CAL_CLK period (6.6 ns), so it would meet the same slow release at this crossing. The balun-match loses 1.36 dB at both 85 C crossings (row match_loss). The other misses are those of the corners. The first run of this table, on the third gate drive, gave four reversals and the same match loss, and a run at commit 8ae1011 with the third detector cut gave the same six reversals.
 
 ### Drain pushed up just before turn-on
 
@@ -360,7 +360,7 @@ The model and its bench are described in `doc/model.md`. Figures in this section
 
 The search clears a bit when det reads high, that is when the drain was above the threshold at turn-on. That converges only if the turn-on voltage rises with the code, as it did on the first cut's lattice (see "Balun-match loaded drain P"). On the second cut it falls as the bank grows at every corner, as a Class-E drain does while its shunt capacitance is below the optimum: the steps run gives 109.8% of the supply at code 0 and 92.2% at code 15 at tt, and 115.6% and 92.2% at ff_cold. A drain read as too high therefore takes the code down, away from the optimum, and the search ends at code 0 wherever the detector reads high (tt, ss_hot, ff_cold). At ss_cold it ends at code 15 only because the detector reads low there once the wake is over (next entry). With the decision inverted in a copy of the logic outside the project, the model's search ended at code 15 at tt, ss_hot and ff_cold, with 0.8 to 0.9 dB more output (13.8, 9.3 and 16.8 dBm, with the parameters of commit 717662a) and the turn-on voltage at 92 to 96% instead of 106 to 115%, and at code 0 at ss_cold. The fix is to keep a bit when det reads high (or to swap the comparator's inputs), together with a detector whose held value follows the drain. Neither was made here, so this is open.
 
-With the fourth gate drive (model bench over the four corners at commit 1374908) the model's fitted detectors read low at every code, so its search keeps every bit and ends at code 15 on both sides at every corner, within 0.36 dB of the transistor run at those codes. The transistor tx runs end at codes 14 (tt), 12 (ss_hot) and 15 (ss_cold, ff_cold). Neither result is a tuned loop, since the polarity above and the held value (next entry) are both still wrong.
+With the fourth gate drive (model bench over the four corners at commit 1374908) the model's fitted detectors read low at every code, so its search keeps every bit and ends at code 15 on both sides at every corner, within 0.36 dB of the transistor run at those codes. The transistor tx runs end at codes 14 (tt), 12 (ss_hot) and 15 (ss_cold, ff_cold). Neither result is a tuned loop, since the polarity above and the held value (next entry) are both still wrong. With the detector's fourth and fifth cuts (`make model-params` at commit 0b8272a) the fitted detectors read high at every code, as the drain is, and the model's search ends at code 0 on both sides at every corner, within 0.47 dB of the transistor run at those codes.
 
 ### Detector decisions follow neither the held value nor the reference
 

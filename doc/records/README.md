@@ -1,6 +1,6 @@
 # Records of the real-number model
 
-These records come from the real-number model (`model/reclatch_model.sv`), not from transistor runs. Its parameters were fitted at each corner by the model bench on the second cut, with the core extracted and the samplers, comparators and bias cell as schematic. The parameter files in `params/` were written by one `signoff sim signoff/reclatch.toml model --samples 0` run over the four corners at commit 1374908 (the fourth gate drive on the redrawn core) and copied here as `make model-params` does, and every file here was then made from them by `make model-records`, which runs `model_records.py` beside this page. All of them are generated files.
+These records come from the real-number model (`model/reclatch_model.sv`), not from transistor runs. Its parameters were fitted at each corner by the model bench on the second cut, with the core extracted and the samplers, comparators and bias cell as schematic. The parameter files in `params/` were written by one `signoff sim signoff/reclatch.toml model --samples 0` run over the four corners at commit 0b8272a (the fourth gate drive on the redrawn core, the detector's fifth cut with its 48 um sampler) by `make model-params`, and every file here was then made from them by `make model-records`, which runs `model_records.py` beside this page. All of them are generated files.
 
 | File | Contents |
 |---|---|
@@ -14,12 +14,12 @@ These records come from the real-number model (`model/reclatch_model.sv`), not f
 
 | Corner | Supply (V) | Codes picked | Pout (dBm) | PAE (%) | Search done (ns) | Wake with search (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1.80 | 15, 15 | 15.1 | 12.2 | 78.3 | 14.4 |
-| ss_cold | 1.62 | 15, 15 | 14.8 | 15.5 | 78.3 | 20.3 |
-| ss_hot | 1.62 | 15, 15 | 12.1 | 9.3 | 78.3 | 31.6 |
-| ff_cold | 1.98 | 15, 15 | 17.4 | 14.3 | 78.3 | 8.9 |
+| tt | 1.80 | 0, 0 | 14.3 | 10.1 | 78.3 | 11.4 |
+| ss_cold | 1.62 | 0, 0 | 14.0 | 13.0 | 78.3 | 16.3 |
+| ss_hot | 1.62 | 0, 0 | 11.4 | 7.8 | 78.3 | 22.3 |
+| ff_cold | 1.98 | 0, 0 | 16.6 | 12.0 | 78.3 | 8.2 |
 
-The wake time is measured from en until the output stays within 1 dB of its final value. The search itself ends 78 ns after en, but its code changes move the output by less than 1 dB at every corner (0.8 dB from code 8 to the end at ss_hot, where the envelope is also still rising), so the wake time is the bias and envelope's own.
+The wake time is measured from en until the output stays within 1 dB of its final value. The search itself ends 78 ns after en, but its code changes move the output by less than 1 dB at every corner (0.54 dB from the last nanosecond at code 8 to the end at tt), so the wake time is the bias and envelope's own.
 
 ## Output power and efficiency against supply
 
@@ -27,12 +27,12 @@ The wake time is measured from en until the output stays within 1 dB of its fina
 
 | Corner | Pout at 1.62 / 1.80 / 1.98 V (dBm) | PAE at 1.62 / 1.80 / 1.98 V (%) |
 |---|---|---|
-| tt | 13.9 / 15.1 / 16.2 | 12.3 / 12.2 / 12.1 |
-| ss_cold | 14.8 / 16.2 / 17.5 | 15.5 / 16.1 / 16.8 |
-| ss_hot | 12.1 / 13.5 / 14.9 | 9.3 / 9.7 / 10.1 |
-| ff_cold | 15.1 / 16.3 / 17.4 | 14.7 / 14.4 / 14.3 |
+| tt | 13.1 / 14.3 / 15.4 | 10.2 / 10.1 / 10.1 |
+| ss_cold | 14.0 / 15.5 / 16.8 | 13.0 / 13.5 / 14.2 |
+| ss_hot | 11.4 / 12.8 / 14.1 | 7.8 / 8.2 / 8.6 |
+| ff_cold | 14.4 / 15.6 / 16.6 | 12.3 / 12.1 / 12.0 |
 
-The search picks code 15 on both sides over the whole supply range at every corner. The supply dependence rests on one transistor run a corner at the other end of the range (1.98 V, or 1.62 V at ff_cold), so the curves are straight lines in loss against supply between the two points and beyond them. The model keeps the corner's process and temperature while the supply moves, so a row such as ss_hot at 1.98 V is a crossing that no corner runs.
+The search picks code 0 on both sides over the whole supply range at every corner. The supply dependence rests on one transistor run a corner at the other end of the range (1.98 V, or 1.62 V at ff_cold), so the curves are straight lines in loss against supply between the two points and beyond them. The model keeps the corner's process and temperature while the supply moves, so a row such as ss_hot at 1.98 V is a crossing that no corner runs.
 
 ## Turn-on voltage against code
 
@@ -40,10 +40,10 @@ The search picks code 15 on both sides over the whole supply range at every corn
 
 | Corner | C at code 0 / 15 (pF) | C_opt (pF) | Turn-on at code 0 / 8 / 15 (% of supply) |
 |---|---|---|---|
-| tt | 0.477 / 0.660 | 0.718 | 111.5 / 96.3 / 92.9 |
-| ss_cold | 0.410 / 0.638 | 0.759 | 112.0 / 94.4 / 92.1 |
-| ss_hot | 0.395 / 0.621 | 0.735 | 106.7 / 95.4 / 94.9 |
-| ff_cold | 0.552 / 0.696 | 0.686 | 117.5 / 100.4 / 93.7 |
+| tt | 0.476 / 0.660 | 0.718 | 111.7 / 96.6 / 93.3 |
+| ss_cold | 0.409 / 0.637 | 0.759 | 112.0 / 94.7 / 92.4 |
+| ss_hot | 0.394 / 0.620 | 0.735 | 106.8 / 95.6 / 95.3 |
+| ff_cold | 0.552 / 0.696 | 0.686 | 118.0 / 100.9 / 94.1 |
 
 The capacitance is the drain's at the carrier in the differential mode with the core powered down, the balun-match's reactance included and the feed spiral left out (its inductance belongs to the Class-E set). The bank's whole range sits below the Class-E optimum 0.685 / (w R) at every corner but ff_cold, and the turn-on voltage stays above 90% of the supply at every code. The model fits it as a quadratic in the capacitance error through four codes (0, 5, 10 and 15).
 
@@ -51,4 +51,4 @@ The capacitance is the drain's at the carrier in the differential mode with the 
 
 ![Wake with the search](model_wake.png)
 
-Each step after 36 ns is a code change of the search. The model's detectors read low at every code, so the search keeps every bit and the codes go 8, 12, 14, 15 on both sides. At tt the three steps raise the output by 0.17, 0.04 and 0.01 dB.
+Each step after 36 ns is a code change of the search. The model's detectors read high at every code, as the drain is, so the search clears every bit and the codes go 8, 4, 2, 1, 0 on both sides. At tt the output falls by 0.54 dB from the last nanosecond at code 8 to the end of the record at code 0.
