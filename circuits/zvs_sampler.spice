@@ -11,7 +11,8 @@ xm_enf_p en_buf en_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0
 * divider of 1/8
 * One unit MIM from the drain against seven units' worth to ground while the
 * switch tracks, hold1 and the switch junctions included (8 um bottom plate,
-* trimmed in the sampler bench to 1/8.0 tracking and 1/7.1 holding). At 1/4
+* trimmed in the sampler bench to 1/8.0 tracking and 1/7.1 holding with
+* the 96 um sampling switch, and not retrimmed for 48 um). At 1/4
 * the tap would reach 2 V, above what track can pass. The poly chain of 7 and
 * 1 units sets the tap to an eighth of the drain at DC, so its level follows
 * the supply and the feed drop. Units of 5 um settle the tap within a few ns

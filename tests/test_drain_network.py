@@ -1,16 +1,12 @@
 """Tests of the drain network record's figures on synthetic traces."""
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
+from script_loader import load
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("drain_network", ROOT / "benches/records/drain_network.py")
-drain_network = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(drain_network)
+drain_network = load("benches/records/drain_network.py")
 
 F0 = 2.44e9
 VDD = 1.8

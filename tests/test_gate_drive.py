@@ -1,16 +1,12 @@
 """Tests of the gate drive record's figures on synthetic traces."""
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
+from script_loader import load
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("gate_drive", ROOT / "benches/records/gate_drive.py")
-gate_drive = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(gate_drive)
+gate_drive = load("benches/records/gate_drive.py")
 
 F0 = 2.44e9
 VDD = 1.8

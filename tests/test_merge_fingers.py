@@ -1,12 +1,10 @@
-import importlib.util
 import pathlib
 
 import pytest
+from script_loader import load
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout" / "merge_fingers.py")
-merge_fingers = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(merge_fingers)
+merge_fingers = load("layout/merge_fingers.py")
 
 
 def lines_of(name):
