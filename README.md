@@ -2,7 +2,7 @@
 
 Reclatch is a 2.44 GHz differential Class-E power amplifier IP on SKY130 for a long-range wireless sensor chip, with a zero-voltage-switching (ZVS) loop on chip. A latch-structured driver (a low-Vt limiter, an amplifying pair and a thick-oxide cross-coupled pair on two spirals) turns the 0 dBm carrier into gate drive for a pair of 600 um thick-oxide switches. A floating-primary transformer matches the drains to 50 ohm. Each drain has a 4-bit binary MIM shunt bank. Just before each turn-on the drain is sampled through a capacitive divider, a StrongARM comparator decides whether it was still above its threshold, and a successive search in SystemVerilog sets that side's bank. The IP runs from one 1.62 to 1.98 V supply over -40 to 85 C.
 
-This is the second cut. The core (driver, switch pair and both banks) is drawn, passes DRC and LVS, and every bench runs on its extraction. The circuit wakes, runs the search and transmits at every corner, and the switch gate swings 1.21 to 1.96 V above its threshold (extracted core, clean-clone CI run of 0b8272a). The switches do not pull the drains to zero before they turn on. A record of the drain network under a bench gate drive (`benches/records/drain_network.py`, design notes) shows that with the specified spirals, the 62 ohm balun-match and the kit's thick-oxide switch the drain stays at or above 91% of the supply at turn-on for every bank code and gate drive tried, so the turn-on voltage rows and the search's function rows are out of reach for this network (design review M2). The detector's held value now follows the drain within 18 to 48% of the supply, so it reads the drain as high at every code and the search ends at code 0. Output power and efficiency miss their rows, and a steeper gate than this driver gives would be needed to meet them (see the results, `signoff/pending` and `doc/design_notes.md`). The real-number model, the logic's bench, readout and flow, and the datasheet (`doc/datasheet.md`) are built.
+This is the second cut. The core (driver, switch pair and both banks) is drawn, passes DRC and LVS, and every bench runs on its extraction. The circuit wakes, runs the search and transmits at every corner, and the switch gate swings 1.21 to 1.96 V above its threshold (extracted core, clean-clone CI run of 0b8272a). The switches do not pull the drains to zero before they turn on. A record of the drain network under a bench gate drive (`benches/records/drain_network.py`, design notes) shows that with the specified spirals, the 62 ohm balun-match and the kit's thick-oxide switch the drain stays at or above 91% of the supply at turn-on for every bank code and gate drive tried (schematic runs at commit 3f86d77), so the turn-on voltage rows and the search's function rows are out of reach for this network (design review M2). The detector's held value now follows the drain within 18 to 48% of the supply (clean-clone CI run of 0b8272a), so it reads the drain as high at every code and the search ends at code 0. Output power and efficiency miss their rows, and a steeper gate than this driver gives would be needed to meet them (see the results, `signoff/pending` and `doc/design_notes.md`). The real-number model, the logic's bench, readout and flow, and the datasheet (`doc/datasheet.md`) are built.
 
 ```
                  VDD                                          VDD       VDD
@@ -70,7 +70,7 @@ The project's own rows from the same run:
 | sample_error | at most 5% | 26.9 | 18.4 | 25.7 | 48.4 | no |
 | von_bracket | 1 | 0 | 0 | 0 | 0 | no |
 
-The search ends at code 0 on both sides at every corner, because the detector reads the drain at turn-on as above its threshold at every code, as it is. The turn-on voltage falls as the bank grows, from 106 to 118% of the supply at code 0 to 92 to 95% at code 15 (sweep), and the drain network record shows that no code and no gate drive in the gate rows' range brings it near zero. Row function_tt was met until the fourth detector cut only because the held value was 143 to 165% of the supply off, so the codes came from the detector's error, and it is now listed as missed. The gate edges are 74 to 78 ps (20 to 80%), the drain peaks at 3.6 V (ss_hot) to 5.8 V (ff_cold), and the driver takes 172 mW at tt. The drawn core passes DRC (KLayout and Magic), LVS and extraction and measures 80,593 um2. All four planted faults are caught (the layout fault by LVS, the bias power-down slip by powerdown_current, the VG_SW header slip by model_agreement, and the late read edge by logic_failures). Everything not met is listed with its reason in `signoff/pending`, which CI prints.
+The search ends at code 0 on both sides at every corner, because the detector reads the drain at turn-on as above its threshold at every code, as it is. The turn-on voltage falls as the bank grows, from 106 to 118% of the supply at code 0 to 92 to 95% at code 15 (sweep), and the drain network record shows that no code and no gate drive in the gate rows' range brings it near zero. Row function_tt was met until the fourth detector cut only because the held value was 143 to 165% of the supply off (clean-clone CI run of 4e72695), so the codes came from the detector's error, and it is now listed as missed. The gate edges are 74 to 78 ps (20 to 80%), the drain peaks at 3.6 V (ss_hot) to 5.8 V (ff_cold), and the driver takes 172 mW at tt. The drawn core passes DRC (KLayout and Magic), LVS and extraction and measures 80,593 um2. All four planted faults are caught (the layout fault by LVS, the bias power-down slip by powerdown_current, the VG_SW header slip by model_agreement, and the late read edge by logic_failures). Everything not met is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Ports
 

@@ -2,7 +2,7 @@
 
 Reclatch is a 2.44 GHz differential Class-E power amplifier IP on SKY130 for a long-range wireless sensor chip. It turns a 0 dBm differential carrier into output power on a single-ended 50 ohm port from one 1.62 to 1.98 V supply, over -40 to 85 C. The node wakes it for each burst. On every wake a zero-voltage-switching (ZVS) loop tunes the drain network: just before each switch turns on, its drain is sampled through a capacitive divider, a StrongARM comparator decides whether it was still above zero, and a 4-bit successive search sets a binary MIM shunt bank on that drain. Each side has its own detector, comparator and code.
 
-This is the second cut. It wakes, runs the search and transmits at every corner, but it does not meet the specification's output power, efficiency and turn-on voltage. In the clean-clone CI run of commit 0b8272a (transistors, core extracted) the switch gate swings 1.21 to 1.96 V above its threshold, yet the 600 um switches do not pull the drains to zero before they turn on. A record of the drain network with a bench gate drive (see the design notes) shows that with the specified spirals, a 62 ohm balun-match and the kit's thick-oxide switch the drain stays at or above 91% of the supply at turn-on for every bank code, even with a gate far better than the driver gives, so the turn-on voltage rows are out of reach for this network. The detector's held value follows the drain within 18 to 48% of the supply, which is enough to read the drain as high at every code, so the search ends at code 0. The tables below give every row with its worst figure.
+This is the second cut. It wakes, runs the search and transmits at every corner, but it does not meet the specification's output power, efficiency and turn-on voltage. In the clean-clone CI run of commit 0b8272a (transistors, core extracted) the switch gate swings 1.21 to 1.96 V above its threshold, yet the 600 um switches do not pull the drains to zero before they turn on. A record of the drain network with a bench gate drive (see the design notes) shows that with the specified spirals, a 62 ohm balun-match and the kit's thick-oxide switch the drain stays at or above 91% of the supply at turn-on for every bank code, even with a gate far better than the driver gives (schematic runs at commit 3f86d77), so the turn-on voltage rows are out of reach for this network. In the same CI run the detector's held value follows the drain within 18 to 48% of the supply, which is enough to read the drain as high at every code, so the search ends at code 0. The tables below give every row with its worst figure.
 
 ## Block diagram
 
@@ -105,7 +105,7 @@ The From column says whether a figure comes from the transistors (with the drawn
 | Output power into 50 ohm of the drawn core at bank code 8 on both sides, with its spirals, balun-match and bias cell, 0 dBm drive | core_pout | at least 15 | 11.435 | dBm | ss_hot | extracted | missed |
 <!-- end specification -->
 
-The logic and flow rows have no analog corner, so they are listed at tt. The flow times its own slow and fast Liberty corners with a 5% derate. Rows function_tt and function need both codes inside 1 to 14. The detector reads the drain as above its threshold at every code, as it is, so the search ends at code 0 on both sides. The earlier codes 14 and 14 at tt came from a detector whose held value was 143 to 165% of the supply away from the drain.
+The logic and flow rows have no analog corner, so they are listed at tt. The flow times its own slow and fast Liberty corners with a 5% derate. Rows function_tt and function need both codes inside 1 to 14. The detector reads the drain as above its threshold at every code, as it is, so the search ends at code 0 on both sides. The earlier codes 14 and 14 at tt came from a detector whose held value was 143 to 165% of the supply away from the drain (clean-clone CI run of 4e72695).
 
 The design's own rows, from the same run:
 
