@@ -22,7 +22,7 @@ This is the second cut. The core (driver, switch pair and both banks) is drawn, 
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 0b8272a (20 min 52 s of wall time on 8 cores). A clean-clone run of 137478e, whose changes were documents, the model's records and the open list's wording, gave the same figures in 23 min 22 s. The drawn core is simulated extracted (wiring capacitance, fingers merged) inside every top-level bench, while the samplers, comparators and bias cell are schematic, since they are not drawn yet. The match bench is the lumped balun-match alone, and the model rows come from the real-number model fitted in the same run. The powerdown row is at 85 C as the specification sets it.
+Figures from the clean-clone `.ci/run` of commit 0b8272a (20 min 52 s of wall time on 8 cores). A clean-clone run of 137478e, whose changes were documents, the model's records and the open list's wording, gave the same figures in 23 min 22 s, and so did a clean-clone run of d90922c (a test helper, a comment and documents changed) in 22 min 33 s. The drawn core is simulated extracted (wiring capacitance, fingers merged) inside every top-level bench, while the samplers, comparators and bias cell are schematic, since they are not drawn yet. The match bench is the lumped balun-match alone, and the model rows come from the real-number model fitted in the same run. The powerdown row is at 85 C as the specification sets it.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Met |
 |---|---|---|---|---|---|---|---|
@@ -154,7 +154,7 @@ Each ngspice run is single-threaded. In the clean-clone CI run of 0b8272a, with 
 | flow | 1 min 7 s | 1 |
 | match | under a second | 4 |
 
-The tx runs are above the plan's 3 minutes because of the extracted core. The planted faults took 6 min 5 s of the reclatch configuration's time (the model bench again at four corners, the pd bench at four and the logic bench once). The whole `.ci/run` took 20 min 52 s (0b8272a) and 23 min 22 s (137478e).
+The tx runs are above the plan's 3 minutes because of the extracted core. The planted faults took 6 min 5 s of the reclatch configuration's time (the model bench again at four corners, the pd bench at four and the logic bench once). The whole `.ci/run` took 20 min 52 s (0b8272a), 23 min 22 s (137478e) and 22 min 33 s (d90922c).
 
 ## Layout
 
