@@ -1,6 +1,6 @@
 # Reclatch
 
-Reclatch is a 2.44 GHz differential Class-E power amplifier IP on SKY130 for a long-range wireless sensor chip, with a zero-voltage-switching (ZVS) loop on chip. A latch-structured driver (a low-Vt limiter, an amplifying pair and a thick-oxide cross-coupled pair on two spirals) turns the 0 dBm carrier into gate drive for a pair of 600 um thick-oxide switches. A floating-primary transformer matches the drains to 50 ohm. Each drain has a 4-bit binary MIM shunt bank. Just before each turn-on the drain is sampled through a capacitive divider, a StrongARM comparator decides whether it was still above its threshold, and a successive search in SystemVerilog sets that side's bank. The IP runs from one 1.62 to 1.98 V supply over -40 to 85 C.
+Reclatch is a 2.44 GHz differential Class-E power amplifier IP on SKY130 for a long-range wireless sensor chip, with a zero-voltage-switching (ZVS) loop on chip. A latch-structured driver (a low-Vt limiter, an amplifying pair and a thick-oxide cross-coupled pair on two spirals) turns the 0 dBm carrier into gate drive for a pair of 600 um thick-oxide switches. A floating-primary transformer matches the drains to 50 ohm. Each drain has a 4-bit binary MIM shunt bank. Just before each turn-on the drain is sampled through a capacitive divider, a StrongARM comparator decides whether it was still above its threshold, and a successive search in SystemVerilog sets that side's bank. The IP runs from one 1.62 to 1.98 V supply, VDD, over -40 to 85 C, and its 50 uA reference comes from a source with compliance above VDD (see IREF under Ports).
 
 This is the second cut. The core (driver, switch pair and both banks) is drawn, passes DRC and LVS, and every bench runs on its extraction. The circuit wakes, runs the search and transmits at every corner, and the switch gate swings 1.21 to 1.96 V above its threshold (extracted core, clean-clone CI run of 0b8272a). The switches do not pull the drains to zero before they turn on. A record of the drain network under a bench gate drive (`benches/records/drain_network.py`, design notes) shows that with the specified spirals, the 62 ohm balun-match and the kit's thick-oxide switch the drain stays at or above 91% of the supply at turn-on for every bank code and gate drive tried (schematic runs at commit 3f86d77), so the turn-on voltage rows and the search's function rows are out of reach for this network (design review M2). The detector's held value now follows the drain within 18 to 48% of the supply (clean-clone CI run of 0b8272a), so it reads the drain as high at every code and the search ends at code 0. Output power and efficiency miss their rows, and a steeper gate than this driver gives would be needed to meet them (see the results, `signoff/pending` and `doc/design_notes.md`). The real-number model, the logic's bench, readout and flow, and the datasheet (`doc/datasheet.md`) are built.
 
@@ -76,10 +76,10 @@ The search ends at code 0 on both sides at every corner, because the detector re
 
 | Port | Direction | Level | Use |
 |---|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V | the only supply |
+| VDD, VSS | supply | 1.62 to 1.98 V | the IP's only supply; IREF needs a source with more headroom (see IREF) |
 | RF_P, RF_N | in | 0 dBm available in total, 50 ohm each, antiphase | carrier, 2.44 GHz |
 | OUT | out | 50 ohm, single-ended | balun-match output |
-| IREF | in | 50 uA sunk into the chip | bias reference |
+| IREF | in | 50 uA sunk into the chip, from a source that reaches the pin's voltage | bias reference. The pin is two diode-connected nfet_01v8 (4 um, L 1 um) in series to VSS, about two gate-source voltages up, which is above VDD at tt and at 1.62 V, so a source on VDD runs out of headroom. The benches feed it from 2.5 V through 50 ohm |
 | CAL_CLK | in | CMOS, carrier divided by 16 (152.5 MHz) | comparator and logic clock |
 | EN | in | CMOS | wake, low is power-down |
 | PRESET, PRESET_CODE_P[3:0], PRESET_CODE_N[3:0] | in | CMOS | stored codes, loaded in place of a search |

@@ -1,6 +1,6 @@
 # Reclatch datasheet
 
-Reclatch is a 2.44 GHz differential Class-E power amplifier IP on SKY130 for a long-range wireless sensor chip. It turns a 0 dBm differential carrier into output power on a single-ended 50 ohm port from one 1.62 to 1.98 V supply, over -40 to 85 C. The node wakes it for each burst. On every wake a zero-voltage-switching (ZVS) loop tunes the drain network: just before each switch turns on, its drain is sampled through a capacitive divider, a StrongARM comparator decides whether it was still above zero, and a 4-bit successive search sets a binary MIM shunt bank on that drain. Each side has its own detector, comparator and code.
+Reclatch is a 2.44 GHz differential Class-E power amplifier IP on SKY130 for a long-range wireless sensor chip. It turns a 0 dBm differential carrier into output power on a single-ended 50 ohm port from one 1.62 to 1.98 V supply, VDD, over -40 to 85 C. Its 50 uA reference comes from a source with compliance above VDD (see IREF under Pins). The node wakes it for each burst. On every wake a zero-voltage-switching (ZVS) loop tunes the drain network: just before each switch turns on, its drain is sampled through a capacitive divider, a StrongARM comparator decides whether it was still above zero, and a 4-bit successive search sets a binary MIM shunt bank on that drain. Each side has its own detector, comparator and code.
 
 This is the second cut. It wakes, runs the search and transmits at every corner, but it does not meet the specification's output power, efficiency and turn-on voltage. In the clean-clone CI run of commit 0b8272a (transistors, core extracted) the switch gate swings 1.21 to 1.96 V above its threshold, yet the 600 um switches do not pull the drains to zero before they turn on. A record of the drain network with a bench gate drive (see the design notes) shows that with the specified spirals, a 62 ohm balun-match and the kit's thick-oxide switch the drain stays at or above 91% of the supply at turn-on for every bank code, even with a gate far better than the driver gives (schematic runs at commit 3f86d77), so the turn-on voltage rows are out of reach for this network. In the same CI run the detector's held value follows the drain within 18 to 48% of the supply, which is enough to read the drain as high at every code, so the search ends at code 0. The tables below give every row with its worst figure.
 
@@ -41,10 +41,10 @@ The core (driver, switch pair and both banks) is drawn as one symmetric block of
 
 | Pin | Direction | Level | Use |
 |---|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V | the only supply |
+| VDD, VSS | supply | 1.62 to 1.98 V | the IP's only supply; IREF needs a source with more headroom (see IREF) |
 | RF_P, RF_N | in | 0 dBm available in total, 50 ohm each, antiphase | carrier, 2.44 GHz |
 | OUT | out | 50 ohm, single-ended | balun-match output |
-| IREF | in | 50 uA sunk into the chip | bias reference |
+| IREF | in | 50 uA sunk into the chip, from a source that reaches the pin's voltage | bias reference. The pin is two diode-connected nfet_01v8 (4 um, L 1 um) in series to VSS, about two gate-source voltages up, which is above VDD at tt and at 1.62 V, so a source on VDD runs out of headroom. The benches feed it from 2.5 V through 50 ohm |
 | CAL_CLK | in | CMOS, carrier divided by 16 (152.5 MHz) | comparator and logic clock |
 | EN | in | CMOS | wake, low is power-down |
 | PRESET | in | CMOS | high loads PRESET_CODE_P and PRESET_CODE_N and skips the search |
