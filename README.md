@@ -79,7 +79,7 @@ The search ends at code 0 on both sides at every corner, because the detector re
 | VDD, VSS | supply | 1.62 to 1.98 V | the IP's only supply; IREF needs a source with more headroom (see IREF) |
 | RF_P, RF_N | in | 0 dBm available in total, 50 ohm each, antiphase | carrier, 2.44 GHz |
 | OUT | out | 50 ohm, single-ended | balun-match output |
-| IREF | in | 50 uA sunk into the chip, from a source that reaches the pin's voltage | bias reference. The pin is two diode-connected nfet_01v8 (4 um, L 1 um) in series to VSS, about two gate-source voltages up, which is above VDD at tt and at 1.62 V, so a source on VDD runs out of headroom. The benches feed it from 2.5 V through 50 ohm |
+| IREF | in | 50 uA sunk into the chip, from a source that reaches the pin's voltage | bias reference; the pin is two diode-connected nfet_01v8 (4 um, L 1 um) in series to VSS, above VDD at tt and at 1.62 V, and the benches feed it from 2.5 V through 50 ohm |
 | CAL_CLK | in | CMOS, carrier divided by 16 (152.5 MHz) | comparator and logic clock |
 | EN | in | CMOS | wake, low is power-down |
 | PRESET, PRESET_CODE_P[3:0], PRESET_CODE_N[3:0] | in | CMOS | stored codes, loaded in place of a search |

@@ -44,7 +44,7 @@ The core (driver, switch pair and both banks) is drawn as one symmetric block of
 | VDD, VSS | supply | 1.62 to 1.98 V | the IP's only supply; IREF needs a source with more headroom (see IREF) |
 | RF_P, RF_N | in | 0 dBm available in total, 50 ohm each, antiphase | carrier, 2.44 GHz |
 | OUT | out | 50 ohm, single-ended | balun-match output |
-| IREF | in | 50 uA sunk into the chip, from a source that reaches the pin's voltage | bias reference. The pin is two diode-connected nfet_01v8 (4 um, L 1 um) in series to VSS, about two gate-source voltages up, which is above VDD at tt and at 1.62 V, so a source on VDD runs out of headroom. The benches feed it from 2.5 V through 50 ohm |
+| IREF | in | 50 uA sunk into the chip, from a source that reaches the pin's voltage | bias reference; the pin is two diode-connected nfet_01v8 (4 um, L 1 um) in series to VSS, above VDD at tt and at 1.62 V, and the benches feed it from 2.5 V through 50 ohm |
 | CAL_CLK | in | CMOS, carrier divided by 16 (152.5 MHz) | comparator and logic clock |
 | EN | in | CMOS | wake, low is power-down |
 | PRESET | in | CMOS | high loads PRESET_CODE_P and PRESET_CODE_N and skips the search |
