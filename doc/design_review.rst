@@ -12,7 +12,11 @@ pair, a native follower for VG_SW, the sampler's edge from the opposite
 output, a 1/8 divider, the transformer's values, a 700 um switch) had a fresh
 review of their own by calculation (CH1 to CH7), and the changes made after
 that a second one (CH8 to CH11). M1 was found later by the real-number model,
-and M2 by the drain network record.
+and M2 by the drain network record. The second cut was then read as netlists
+and waveforms with a design study of the drain network in ngspice (SC1 to
+SC8), and the plan revised from it was reviewed by calculation and short runs
+of the kit switch (RS1 to RS5). Their figures are the reviews' own. None of
+their fixes is built yet, and each is open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +345,111 @@ and M2 by the drain network record.
        reactance in the load, which the balun-match rows now hold within
        6.2 ohm), and that is a change of the plan.
      - drain network record, rows von, von_bracket and function
+
+   * - SC1
+     - The balun-match's third-harmonic termination (about 68+j70 ohm a side)
+       removes every zero-voltage point: with an ideal 5 ohm switch the best
+       turn-on voltage is 46% of the supply over 55 to 70% duty.
+     - blocks von, von_mismatch, von_bracket, function, function_tt
+     - Open, not built. The revised plan asks for about 50 to 62 ohm with
+       +45 ohm of excess reactance a side and a third-harmonic termination
+       that is reactive or at least 220 ohm parallel-equivalent.
+     - match bench rows for the excess reactance, the third harmonic's
+       parallel resistance and the common mode at 2f0, the drain network
+       record on the new network, rows von_bracket, von and function
+   * - SC2
+     - The drain network record searched duty only over 45 to 55% and
+       capacitance from 0.3 pF, inside the plan's own windows, which hid SC1.
+     - hid SC1
+     - Open, not built. The record is to search duty from 45 to 70% and
+       capacitance from 0.05 pF, and gate_duty moves to the revised plan's
+       window.
+     - the drain network record, own row gate_duty
+   * - SC3
+     - VB_DRV reaches only wiring in the core, so the mirror of IREF sets no
+       driver current, and the driver takes what its devices draw.
+     - blocks pae
+     - Open, not built. The driver's current is to come from VB_DRV.
+     - ``tx.driver_mw`` at every corner, and a tt run with IREF at 40 and
+       60 uA in the design notes
+   * - SC4
+     - The tune spirals make each gate a resonant node, so the gate is near
+       sinusoidal and more driver current buys only more fundamental.
+     - blocks pae, pout, von at ss_hot
+     - Open, not built. The revised plan asks for a gate node without a
+       high-Q resonance, 20 to 80% edges of at most 45 ps, and driver and
+       bias of at most 85 mW at tt.
+     - own rows on ``tx.gate_edge_ps`` at every corner, ``tx.driver_mw``, row pae
+   * - SC5
+     - The top level puts no wire capacitance on the routes from the drawn
+       core to the spirals, the balun-match and the detectors.
+     - erodes von, pout
+     - Open, not built. An estimated wire capacitor on each route, from the floorplan.
+     - tx and sweep benches with them in, rows von and pout
+   * - SC6
+     - Two open-list reasons are not true as written: the pout reasons cite a
+       79 ps bound for the driver's tank that the tx bench beats, and the
+       wrong drain resistance and node capacitance.
+     - documents
+     - Open. The reasons are to be rewritten from measured figures and the network study.
+     - the open list, read at each review
+   * - SC7
+     - The search's direction converges only where the turn-on voltage
+       rises with the code, on the capacitive side of a zero-voltage point,
+       which the second cut never reaches (see M1).
+     - minor
+     - Open. No change to the logic once the network has a zero inside the
+       bank's range.
+     - own row von_bracket at every corner, row function
+   * - SC8
+     - With the turn-on row met, the spirals' Q leaves output power short of
+       pout_typ and pout, and the balun-match's loss floor at ss_hot above
+       1.3 dB.
+     - bounds pout_typ, pout, pae, match_loss
+     - Open, not built. The output stage is to be sized for the most power
+       that keeps the turn-on row, and the driver for the least power that
+       gives the gate budget.
+     - the switch-width sweep at ss_hot kept as a design record, rows pout_typ, pout, pae
+
+   * - RS1
+     - A driver with 50 ohm across its spiral can't give the edge budget,
+       and at ss_hot with edges of 60 ps or more a 22 fF bank step moves the
+       turn-on voltage by more than 10%.
+     - blocks von, von_step at ss_hot
+     - Open, not built. The driver's real edge is to be measured first, the
+       drain network record is to replay the driver's own gate, and the bank
+       step is set for at most 8% where the turn-on voltage is steepest.
+     - own row on the gate edge, ``tx.gate_edge_ps``, the record with the driver's gate, row von_step at ss_hot
+   * - RS2
+     - A replica at the threshold current density sets VG_SW at the
+       threshold, so a symmetric gate conducts for 50%, not the 55% the new
+       network needs.
+     - blocks von
+     - Open, not built. VG_SW is to sit above the threshold by an offset that
+       follows the gate's swing, with gate_duty at 52 to 58%.
+     - own row gate_duty at every corner and over the mismatch samples
+   * - RS3
+     - At 55% duty the opposite gate, the sampler's edge, falls through the
+       threshold after this side turns on, so the hold reads a drain already
+       pulled down.
+     - blocks function, von
+     - Open, not built. The sampling edge is to come from the own side's gate
+       rising through a level just under the threshold.
+     - own rows sample_early and sample_late at every corner and sample, runs with the duty forced to 52 and 58%
+   * - RS4
+     - The plan's balun-match paragraph still asked for a resistive 62 ohm,
+       the network that had no zero.
+     - blocks von
+     - The plan's paragraph is mended. The project's balun-match is still the
+       resistive one (open, with SC1).
+     - the match bench's own rows
+   * - RS5
+     - The PAE budget at tt sums to 19.7%, and the bank switches' on-state
+       loss is not in it.
+     - blocks pae at tt
+     - Open, not built. Driver and bias at most 78 mW at tt, and a bank unit's
+       on-state Q of at least 14 at tt from a block run.
+     - ``tx.driver_mw``, row pae at tt, the model's bank fit
 
 The first cut's departures from the plan (a 1 mm switch, VG_SW above the
 threshold, a replica without a follower, the 160 ohm lattice and a threshold at
