@@ -394,12 +394,11 @@ their fixes is built yet, and each is open in ``signoff/pending``.
      - Open. The reasons are to be rewritten from measured figures and the network study.
      - the open list, read at each review
    * - SC7
-     - The search's direction converges only where the turn-on voltage
-       rises with the code, on the capacitive side of a zero-voltage point,
-       which the second cut never reaches (see M1).
+     - M1 again: the search's direction holds only on the capacitive side
+       of a zero-voltage point, which the second cut never reaches.
      - minor
-     - Open. No change to the logic once the network has a zero inside the
-       bank's range.
+     - Open with SC1. No change to the logic once the network has a zero
+       inside the bank's range.
      - own row von_bracket at every corner, row function
    * - SC8
      - With the turn-on row met, the spirals' Q leaves output power short of
